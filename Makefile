@@ -1,0 +1,51 @@
+# saddlenoise build and test
+
+PYTHON ?= python3
+CONFIG := signoff/saddlenoise.toml
+BENCHES := sparam noise function detector twotone supply
+PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
+
+.PHONY: all install typical test unit signoff locus calibrate aggressor plots clean
+
+all: typical
+
+# Install the Python packages the project imports
+install:
+	$(PYTHON) -m pip install --quiet $(PIP_PACKAGES)
+
+# Run every bench at the typical corner and print its figures
+typical:
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# Run the unit tests, then the whole sign-off on each configuration
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Regenerate the design data that is committed with its generator
+locus:
+	$(PYTHON) design/locus.py --workers 4
+
+calibrate:
+	$(PYTHON) design/calibrate.py
+
+aggressor:
+	$(PYTHON) design/aggressor.py
+
+plots:
+	$(PYTHON) design/plots.py
+
+clean:
+	rm -rf build spec .pytest_cache
+	find . -name __pycache__ -prune -exec rm -rf {} +

@@ -1,0 +1,68 @@
+saddlenoise detector and replica
+.include $ROOT/cells/saddlenoise.spice
+.include $ROOT/benches/package.spice
+.include $ROOT/benches/detector_calibration.spice
+
+* macro on the board
+Xdut rfin rfout vdd vss iref test_en det_out imon saddlenoise
+Xpackage board_rf rfin board_vdd vdd vss package
+Vsupply board_vdd 0 {vdd}
+
+* reference current from the chip's bias generator
+Iref vdd iref 1.9m
+Rgenerator vdd iref 200k
+
+* test enable driver, raised at 5 ns with 1 ns edges, and high at DC for the ac run
+Vdrive drive 0 dc {vdd} pulse(0 {vdd} 5n 1n 1n 10u 20u)
+Rdrive drive test_en 100
+
+* board source, 20 mV of EMF is -30 dBm available, tone on from 420 ns
+Vsource emf 0 dc 0 ac 1 sin(0 20m 2.45g 420n)
+Rsource emf board_rf 50
+
+* on-die 50 ohm load returned to die vss
+Rload rfout vss 50
+
+* tester's meter on det_out
+Rmeter det_out 0 10meg
+Cmeter det_out 0 10p
+
+* tester's SMU forcing 1.2 V on imon, where the replica's output switch is saturated
+Vforce force 0 1.2
+Rforce force imon 10
+
+* calibration constant as a voltage, for the control section
+Vcalibration calibration 0 {calibration_db}
+
+.save v(det_out) v(rfout) v(vss) v(emf) v(calibration) i(vforce) l.xdut.xls.lmain#branch
+
+.control
+set wr_singlescale
+set wr_vecnames
+* measure S21 at 2.45 GHz with test mode on, 2 V(rfout) over the EMF into 50 ohm
+ac lin 1 2.45e9 2.45e9
+let s21_db = db(2 * (v(rfout) - v(vss)) / v(emf))
+set s21_value = "$&s21_db"
+* settle, tone off window 300 to 400 ns, tone on window 650 to 800 ns
+* hold the step to 10 ps, because 20 ps reads the detector step 1.7 % low
+tran 5p 800n 0 10p
+let calibration_db = v(calibration)[0]
+* average the tone-off window, logged apart so that only the figures are printed
+meas tran replica_mean avg i(vforce) from=300n to=400n > averages.log
+meas tran core_mean avg l.xdut.xls.lmain#branch from=300n to=400n >> averages.log
+* print the current into imon and the core current through Ls
+let replica_ua = -replica_mean * 1e6
+let core_ma = core_mean * 1e3
+echo "replica_ua = $&replica_ua"
+echo "core_ma = $&core_ma"
+* write the record and its settings for the measurement
+wrdata detector.dat v(det_out)
+echo "off_start 300e-9" > detector.txt
+echo "off_end 400e-9" >> detector.txt
+echo "on_start 650e-9" >> detector.txt
+echo "on_end 800e-9" >> detector.txt
+echo "pin_dbm -30" >> detector.txt
+echo "s21_db $s21_value" >> detector.txt
+echo "calibration_db $&calibration_db" >> detector.txt
+.endc
+.end

@@ -1,0 +1,45 @@
+saddlenoise whole circuit from a supply ramp
+.include $ROOT/cells/saddlenoise.spice
+.include $ROOT/benches/package.spice
+
+* macro on the board, supply ramped from zero in 20 ns
+Xdut rfin rfout vdd vss iref test_en det_out imon saddlenoise
+Xpackage board_rf rfin board_vdd vdd vss package
+Vsupply board_vdd 0 pwl(0 0 5n 0 25n {vdd})
+
+* reference current from a generator that needs 0.2 V of headroom below the die supply
+Bref vdd iref i = 1.9m * min(1, max(0, (v(vdd) - v(iref)) / 0.2))
+Rgenerator vdd iref 200k
+
+* test mode off through its driver, meter on det_out, imon left to the tester
+Vtest test_drive 0 0
+Rtest test_drive test_en 100
+Rmeter det_out vss 10meg
+Cmeter det_out vss 10p
+Rimon imon vss 1meg
+
+* -30 dBm available from a 50 ohm source is 20 mV of EMF, on the die 50 ohm load
+Vemf emf 0 dc 0 sin(0 20m 2.45e9)
+Rsource emf board_rf 50
+Rload rfout vss 50
+
+.save v(rfout) v(vss) v(board_vdd) i(vsupply) v(xdut.gate) l.xdut.xls.lmain#branch
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 640n 0 10p
+linearize
+let out = v(rfout) - v(vss)
+let core = l.xdut.xls.lmain#branch
+let power = -i(vsupply) * v(board_vdd)
+let gate = v(xdut.gate)
+wrdata function.dat out core power gate
+echo "pin_dbm -30" > function.txt
+echo "frequency 2.45e9" >> function.txt
+echo "window 4e-08" >> function.txt
+echo "load 50" >> function.txt
+echo "drift_span 1e-07" >> function.txt
+echo "drift_average 1e-08" >> function.txt
+.endc
+.end

@@ -1,0 +1,28 @@
+* Switched core current replica
+.subckt current_replica iref cascode imon test_en enable_bar vdd vss
+
+* copy of M1 at 1:100, two of its 0.65 um unit fingers
+* The kit scales the corner threshold shift by total width, so at ss and ff the
+* copy shifts 10 mV more than M1 and reads about 10 % off core_ma / 100.
+Xcopy lower iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=2
++ ad=0.1885 as=0.377 pd=1.88 ps=3.76
+
+* source degeneration, 100 x R_Ls = 377 ohm for Ls of 2.45 nH at a Q of 10
+Xdegenerate degenerate vss sky130_fd_pr__res_generic_po w=1 l=7.39
+
+* cascode, three unit fingers, not two, because its drain sits 0.85 V below M2's
+* and two would leave the copy's Vds 47 mV under M1's, reading 2.7 % low
+Xcascode upper cascode lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.95 nf=3
++ ad=0.377 as=0.377 pd=3.76 ps=3.76
+
+* output switch, 2 fingers of 2 um, saturated above 0.9 V on imon
+Xswitch imon test_en upper vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* test enable inverter for the replica and the detector, minimum fingers
+* it drives only two gates, so its edges need no more
+Xinvertn enable_bar test_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvertp enable_bar test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends current_replica

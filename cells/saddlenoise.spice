@@ -1,0 +1,46 @@
+* saddlenoise LNA macro
+.subckt saddlenoise rfin rfout vdd vss iref test_en det_out imon
+
+* pad and dual clamp
+Xclamp rfin vdd vss esd_clamp
+
+* core with its DC block
+Xcore rfin bias gate source cascode drain vss lna_core
+
+* estimate the gate resistance, 200 fingers of 0.65 um contacted at one end, plus wiring
+Rgate bias gate 0.85
+
+* source inductor, 2.45 nH at a Q of 10 from the locus run, off the drawn core
+Xls source vss inductor inductance=2.45n quality=10
+
+* bias
+Xbias iref bias cascode vdd vss bias_mirror
+
+* drain tank and output tap
+Xtank drain rfout vdd vss tank_match
+
+* test block
+Xreplica iref cascode imon test_en enable_bar vdd vss current_replica
+Xdetector rfout det_out iref test_en enable_bar vdd vss detector
+
+* supply decoupling, 18 pF in series with 3 ohm to damp the bond wire resonance
+Xcsupply1 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply2 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply3 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply4 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply5 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply6 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply7 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply8 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply9 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcsupply10 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrdamp damp vss sky130_fd_pr__res_generic_po w=10 l=0.6
+
+* estimated wire loads until layout
+Cwire_pad rfin vss 20f
+* estimate the DC block's bottom plate to substrate
+Cbottom rfin vss 45f
+Cwire_gate gate vss 10f
+Cwire_drain drain vss 15f
+Cwire_out rfout vss 10f
+.ends saddlenoise

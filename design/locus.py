@@ -1,0 +1,309 @@
+"""Constant-current locus search."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 2.45e9
+OMEGA = 2 * math.pi * FREQUENCY
+CORE_CURRENT = 3.8e-3
+FINGERS = 200
+LENGTH = 0.15
+POLY_SHEET = 48.0
+GATE_WIRING = 0.5
+CDC = 2.916e-12
+CDC_BOTTOM = 0.015
+LG_QUALITY = 75.0
+LS_QUALITY = 10.0
+RB_LENGTH = 18.0
+BODY_FACTOR = 1.35
+VDD = 1.8
+WIDTHS = [50, 70, 84, 90, 100, 110, 120, 130, 150, 200, 250, 300]
+CEX_GRID = np.linspace(0.0, 1.0e-12, 21)
+MATCH_DB = -15.0
+LS_GRID = np.linspace(1.0e-9, 6.0e-9, 21)
+
+
+def gate_resistance(width):
+    """Return the gate resistance of FINGERS fingers contacted at one end, plus wiring."""
+    count = fingers(width)
+    return POLY_SHEET * width / count / LENGTH / 3.0 / count + GATE_WIRING
+
+
+def fingers(width):
+    """Return the finger count: 200, so that a 1:100 replica has two equal fingers, or 100 for narrow devices."""
+    return FINGERS if width / FINGERS >= 0.42 else FINGERS // 2
+
+
+def device(name, drain, gate, source, width):
+    """Return an nfet_01v8 line with its fingers and junction areas."""
+    count = fingers(width)
+    finger = width / count
+    strips = count // 2
+    area = strips * finger * 0.29
+    perimeter = 2 * strips * (finger + 0.29)
+    return (f"{name} {drain} {gate} {source} 0 sky130_fd_pr__nfet_01v8 L={LENGTH} W={width} nf={count} "
+            f"ad={area:.3f} as={area:.3f} pd={perimeter:.3f} ps={perimeter:.3f}")
+
+
+def models():
+    """Return the line that loads the kit's models at tt."""
+    return f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+
+
+def deck(width, control):
+    """Return the locus deck for one width around a control block."""
+    return f"""locus at W = {width} um
+{models()}
+.include {ROOT}/cells/esd_clamp.spice
+.options sparse
+* board source and Lg
+V1 src 0 dc 0 ac 1 portnum 1 z0 50
+Llg src lgmid 1p
+Rlg lgmid pad 1m
+* pad, clamp, DC block
+Xclamp pad vdd 0 esd_clamp
+Vdd vdd 0 {VDD}
+Cdc pad g {CDC}
+Cbottom pad 0 {CDC * CDC_BOTTOM}
+Cwire pad 0 20f
+* bias through the high-resistance poly
+Vbias vb 0 dc 0.8
+Xrb vb g 0 sky130_fd_pr__res_high_po_0p35 l={RB_LENGTH}
+Rgate g gi {gate_resistance(width):.4f}
+Cex gi s 1p
+{device("Xm1", "mid", "gi", "s", width)}
+Ls s sl 1n
+Rls sl 0 1
+{device("Xm2", "d", "vdd", "mid", width)}
+* ideal feed and output port for the search only
+Lfeed vdd d 1u
+Cout d out 100p
+V2 out 0 dc 0 ac 0 portnum 2 z0 50
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def run(text, folder):
+    """Run one deck in ngspice and return its printed rows, grouped by their first word."""
+    path = Path(folder) / "locus.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout):
+        raise RuntimeError(f"ngspice failed in {folder}:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    groups = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if words and words[0] in ("row", "matched", "current", "bare", "inductor"):
+            groups.setdefault(words[0], []).append([float(word) for word in words[1:]])
+    return groups
+
+
+def set_ls(inductance, vg):
+    """Return the control lines that set Ls with its loss, and lift the gate bias by its DC drop."""
+    loss = OMEGA * inductance / LS_QUALITY
+    return (f"alter @ls[inductance] = {inductance:.6e}\nalter @rls[resistance] = {loss:.6e}\n"
+            f"alter vbias dc = {vg + BODY_FACTOR * CORE_CURRENT * loss:.6f}")
+
+
+POINT = """alter @cex[capacitance] = {cex:.6e}
+{ls}
+alter @llg[inductance] = 1e-12
+alter @rlg[resistance] = 1e-3
+op
+let id = -i(vdd)
+echo current $&id
+sp lin 1 {f} {f} 1
+let zin = 50*(1+s_1_1)/(1-s_1_1)
+let zopt = 50*(1+sopt)/(1-sopt)
+let zinr = real(zin)
+let zini = imag(zin)
+let zoptr = real(zopt)
+let zopti = imag(zopt)
+let nfr = real(nf)
+let nfminr = real(nfmin)
+let rnr = real(rn)
+echo row {tag} $&zinr $&zini $&zoptr $&zopti $&nfr $&nfminr $&rnr
+let lgv = -zini/(2*pi*{f}) {shift}
+if lgv < 1e-12
+let lgv = 1e-12
+end
+let rlgv = 2*pi*{f}*lgv/{q}
+alter @llg[inductance] = $&lgv
+alter @rlg[resistance] = $&rlgv
+echo inductor $&lgv
+sp lin 1 {f} {f} 1
+let nfr = real(nf)
+let s11 = db(s_1_1)
+let s21 = db(s_2_1)
+let s11r = real(s11)
+let s21r = real(s21)
+echo matched {tag} $&nfr $&s11r $&s21r"""
+
+
+def measure_point(tag, cex, ls, vg, shift=0.0):
+    """Return the control lines for one Cex and Ls: the pad's Zin and Zopt with Lg at zero, then with Lg set."""
+    return POINT.format(cex=max(cex, 1e-18), ls=set_ls(ls, vg), f=FREQUENCY, tag=tag, q=LG_QUALITY,
+                        shift=f"+ {shift:.6e}" if shift else "")
+
+
+def bias(width, folder):
+    """Find the gate bias that gives the core current with Ls at 1 nH."""
+    control = f"{set_ls(1e-9, 0.8)}\ndc vbias 0.5 1.2 0.002\nlet id = -i(vdd)\nwrdata bias.dat id"
+    run(deck(width, control), folder)
+    rows = np.loadtxt(Path(folder) / "bias.dat")
+    return float(np.interp(CORE_CURRENT, rows[:, 1], rows[:, 0])) - BODY_FACTOR * CORE_CURRENT * OMEGA * 1e-9 / LS_QUALITY
+
+
+def bare_nfmin(width, vg, folder):
+    """Return the bare device's NFmin at its locus bias, gate and drain at ideal ports."""
+    text = f"""bare device
+{models()}
+.options sparse
+V1 g 0 dc {vg} ac 1 portnum 1 z0 50
+V2 d 0 dc 0.5 ac 0 portnum 2 z0 50
+{device("Xm1", "d", "g", "0", width)}
+.control
+set num_threads=1
+sp lin 1 {FREQUENCY} {FREQUENCY} 1
+let nfminr = real(nfmin)
+echo bare $&nfminr
+.endc
+.end
+"""
+    return run(text, folder)["bare"][0][0]
+
+
+def grid(width, vg, folder, cex_values=CEX_GRID, ls_values=LS_GRID):
+    """Sweep Cex and Ls, recording the pad's Zin and Zopt and the NF once Lg cancels Im[Zin]."""
+    lines = []
+    for i, cex in enumerate(cex_values):
+        for j, ls in enumerate(ls_values):
+            lines.append(measure_point(i * 1000 + j, cex, ls, vg))
+    groups = run(deck(width, "\n".join(lines)), folder)
+    table = {}
+    for current, row, inductor, matched in zip(groups["current"], groups["row"], groups["inductor"], groups["matched"]):
+        i, j = divmod(int(row[0]), 1000)
+        table[i, j] = {"current": current[0], "zin": complex(row[1], row[2]), "zopt": complex(row[3], row[4]),
+                       "nfmin": row[6], "lg": inductor[0], "nf": matched[1], "s11": matched[2], "s21": matched[3]}
+    return table
+
+
+def solve(table):
+    """Pick the matched point (S11 at or below MATCH_DB with Lg set) of least NF, and report how far Re[Zopt] is from 50 ohm."""
+    matched = [(key, value) for key, value in table.items() if value["s11"] <= MATCH_DB]
+    if not matched:
+        key, value = min(table.items(), key=lambda item: item[1]["s11"])
+        return key, value, False
+    key, value = min(matched, key=lambda item: item[1]["nf"])
+    return key, value, True
+
+
+def refine(width, vg, cex, ls, folder):
+    """Sweep Lg about the value that cancels Im[Zin] and keep the one with the least S11."""
+    shifts = np.linspace(-1.5e-9, 1.5e-9, 31)
+    lines = [measure_point(k, cex, ls, vg, shift) for k, shift in enumerate(shifts)]
+    groups = run(deck(width, "\n".join(lines)), folder)
+    k = min(range(len(shifts)), key=lambda n: groups["matched"][n][2])
+    matched = groups["matched"][k]
+    return [k, groups["inductor"][k][0], *matched[1:]], groups["current"][k][0]
+
+
+def point(width):
+    """Run the whole search at one width, in a folder of its own."""
+    with tempfile.TemporaryDirectory(prefix=f"locus{width}_") as folder:
+        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        print(f"W = {width} um: bias search", flush=True)
+        vg = bias(width, folder)
+        bare = bare_nfmin(width, vg, folder)
+        print(f"W = {width} um: Vgs = {vg:.4f} V, bare NFmin = {bare:.3f} dB; Cex and Ls grid", flush=True)
+        table = grid(width, vg, folder)
+        (i, j), chosen, matched = solve(table)
+        # Search a finer grid around the coarse choice
+        cex_fine = np.clip(CEX_GRID[i] + np.linspace(-50e-15, 50e-15, 11), 0.0, None)
+        ls_fine = np.clip(LS_GRID[j] + np.linspace(-0.25e-9, 0.25e-9, 11), 0.2e-9, None)
+        print(f"W = {width} um: fine grid about Cex = {CEX_GRID[i] * 1e15:.0f} fF, Ls = {LS_GRID[j] * 1e9:.2f} nH", flush=True)
+        table = grid(width, vg, folder, cex_fine, ls_fine)
+        (i, j), chosen, matched = solve(table)
+        cex, ls, zin, zopt = cex_fine[i], ls_fine[j], chosen["zin"].real, chosen["zopt"].real
+        best, current = refine(width, vg, cex, ls, folder)
+        print(f"W = {width} um: Cex = {cex * 1e15:.0f} fF, Ls = {ls * 1e9:.3f} nH, Lg = {best[1] * 1e9:.3f} nH, "
+              f"Re Zin = {zin:.1f}, Re Zopt = {zopt:.1f}, NF = {best[2]:.3f} dB, S11 = {best[3]:.1f} dB, "
+              f"matched = {matched}", flush=True)
+        return {"width_um": width, "vgs_v": round(vg, 4), "core_ma": round(current * 1e3, 4),
+                "bare_nfmin_db": round(bare, 4), "cex_ff": round(cex * 1e15, 1), "ls_nh": round(ls * 1e9, 4),
+                "lg_nh": round(best[1] * 1e9, 4), "re_zin_ohm": round(zin, 2), "re_zopt_ohm": round(zopt, 2),
+                "nf_db": round(best[2], 4), "s11_db": round(best[3], 2), "s21_pad_db": round(best[4], 2),
+                "matched": int(matched), "replica_ok": int(fingers(width) == FINGERS),
+                "rg_ohm": round(gate_resistance(width), 3)}
+
+
+def choose(rows):
+    """Return the matched width of least NF among those that allow a 1:100 replica of two equal fingers."""
+    return min((row for row in rows if row["matched"] and row["replica_ok"]), key=lambda row: row["nf_db"])
+
+
+def plot(rows, path):
+    """Plot NF along the locus against the bare-device NFmin choice."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    widths = [row["width_um"] for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    axis.plot(widths, [row["nf_db"] for row in rows], "o-", label="matched amplifier NF (Cp, Cdc, Cex, Lg, Ls)")
+    axis.plot(widths, [row["bare_nfmin_db"] for row in rows], "s--", label="bare device NFmin")
+    design = choose(rows)
+    bare = min(rows, key=lambda row: row["bare_nfmin_db"])
+    axis.axvline(design["width_um"], color="C0", alpha=0.4)
+    axis.axvline(bare["width_um"], color="C1", alpha=0.4, linestyle=":")
+    axis.set_xlabel("M1 width (um) at 3.8 mA")
+    axis.set_ylabel("noise figure at 2.45 GHz (dB)")
+    axis.set_title("Constant-current locus, tt, 1.8 V, 27 C")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Constant-current locus search")
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--out", default=str(ROOT / "design" / "locus"))
+    parser.add_argument("--widths", type=float, nargs="*", default=WIDTHS)
+    arguments = parser.parse_args()
+    print(f"locus: {len(arguments.widths)} widths on {arguments.workers} workers", flush=True)
+    widths = [int(width) for width in arguments.widths]
+    if arguments.workers == 1:
+        rows = [point(width) for width in widths]
+    else:
+        with ProcessPoolExecutor(arguments.workers) as pool:
+            rows = list(pool.map(point, widths))
+    out = Path(arguments.out)
+    with open(out.with_suffix(".csv"), "w", newline="") as handle:
+        handle.write("# generated by design/locus.py (make locus)\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    plot(rows, out.with_suffix(".png"))
+    design = choose(rows)
+    bare = min(rows, key=lambda row: row["bare_nfmin_db"])
+    print(f"locus: bare-device NFmin choice W = {bare['width_um']} um, matched NF there = {bare['nf_db']} dB", flush=True)
+    print(f"locus: design point W = {design['width_um']} um, NF = {design['nf_db']} dB", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

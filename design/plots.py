@@ -1,0 +1,70 @@
+"""Datasheet plots."""
+
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from typical import ROOT, build_deck, simulate
+
+from measure.report import MeasureError
+from measure.sparam import determinant, rollett_k
+from measure.wrdata import read_wrdata
+
+OUTPUT = ROOT / "doc" / "sparam_tt.png"
+
+
+def say(text):
+    """Print one progress line."""
+    print(text, flush=True)
+
+
+def plot(table, path):
+    """Plot S21, S11 and S22 about the band, and K and |delta| over the whole sweep."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    frequency = table.scale / 1e9
+    s11, s21, s12, s22 = (table.complex(name) for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2"))
+    k, delta = rollett_k(s11, s21, s12, s22), determinant(s11, s21, s12, s22)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
+    near = (frequency >= 1.5) & (frequency <= 3.5)
+    for values, label in ((s21, "S21"), (s11, "S11"), (s22, "S22")):
+        left.plot(frequency[near], 20 * np.log10(abs(values[near])), label=label)
+    left.axvspan(2.400, 2.4835, color="0.85")
+    left.set_xlabel("frequency (GHz)")
+    left.set_ylabel("dB")
+    left.set_title("S-parameters, tt, schematic")
+    left.grid(True, alpha=0.3)
+    left.legend(fontsize=8)
+    right.semilogx(frequency, np.minimum(k, 10), label="K (clipped at 10)")
+    right.semilogx(frequency, abs(delta), label="|delta|")
+    right.axhline(1.0, color="k", linewidth=0.8)
+    right.set_xlabel("frequency (GHz)")
+    right.set_title("Rollett stability, tt, schematic")
+    right.grid(True, alpha=0.3)
+    right.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    """Run the sparam bench at typical and write the datasheet's plot."""
+    try:
+        with tempfile.TemporaryDirectory(prefix="plots_") as name:
+            folder = Path(name)
+            say(f"plots: running the sparam bench at tt in {folder}")
+            simulate(folder, "sparam", build_deck(ROOT / "benches" / "sparam.sp"), ("sparam.dat",))
+            table = read_wrdata(folder / "sparam.dat")
+            say(f"plots: {len(table.scale)} points read")
+            plot(table, OUTPUT)
+    except MeasureError as error:
+        print(f"Error: {error}", flush=True)
+        return 1
+    say(f"plots: wrote {OUTPUT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

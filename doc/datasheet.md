@@ -1,0 +1,45 @@
+# saddlenoise datasheet
+
+saddlenoise amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from a 1.8 V rail shared with the digital baseband. You connect one off-chip inductor Lg between the 50 ohm antenna side and the rfin pad, and take the output at rfout into a 50 ohm on-die load. Every figure here is from the schematic at tt (1.80 V, 27 C) unless it says otherwise, from the run named beside it. No block is drawn yet, so no figure is extracted.
+
+## Circuit
+
+| Block | What it holds | Sizes and reason |
+|---|---|---|
+| esd_clamp | pad model, gate-off nfet to vss, gate-off pfet to vdd | 32 fingers of 5 um each, 214 fF with the pad at 2.45 GHz |
+| lna_core | Cdc, Cex, M1, cascode M2 | Cdc 2.9 pF, Cex 170 fF, M1 and M2 130 um as 200 fingers of 0.65 um at L 0.15 |
+| bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 20 kohm, degeneration 2 x R_Ls |
+| tank_match | Ld to vdd, tap C1 and C2 | Ld 8 nH at Q 10, C1 0.55 pF, C2 1.4 pF |
+| detector | weak-inversion source follower behind a 0.34 divider, 500 ohm output filter | 40 um follower at 15 uA, 32 ns with the meter |
+| current_replica | two of M1's unit fingers over 100 x R_Ls, own cascode, switch to imon, test_en inverter | 38 uA at 1.2 V forced |
+
+Ls (2.45 nH) and Ld are lumped inductor models with a Q of 10, outside the drawn core. Lg (8.6 nH) is an SMT inductor and a 1 nH bond wire, both at a Q of 75. Cp at the pad is the pad and clamp (214 fF), Cdc's bottom plate (45 fF, estimated) and the pad wiring (20 fF, estimated), about 280 fF in all.
+
+## Design point
+
+The locus search (`make locus`, results in `design/locus.csv`) holds the core at 3.8 mA for each width of M1, with Cp and Cdc in place, tunes Cex and Ls, and sets Lg to cancel Im[Zin]. With this much pad capacitance no width reaches Re[Zopt] = Re[Zin] = 50 ohm, so the search holds S11 at or below -15 dB at the board side of Lg and takes the Cex and Ls of least NF. The least matched NF among widths that allow a 1:100 replica of two unit fingers is 1.42 dB at 130 um (the locus's own two-port NF, before the tank), with Re[Zopt] at 27.8 ohm. The bare-device NFmin choice is the narrowest width, because the kit's model has no induced gate noise, and the matched amplifier there is 0.12 dB worse.
+
+![NF along the constant-current locus](../design/locus.png)
+
+## Normal operation
+
+| Figure | tt | Run |
+|---|---|---|
+| S21, least in band | 15.0 dB | signoff run, sparam bench |
+| NF at 2.45 GHz | 1.85 dB | signoff run, noise bench |
+| S11, greatest in band | -13.5 dB | signoff run, sparam bench |
+| Rollett K, least over 0.1 to 10 GHz | 1.37 | signoff run, sparam bench |
+| IIP3 | +1.1 dBm, IM3 slope 3.3 | signoff sim twotone at tt |
+| Tone gain after a supply ramp | 15.1 dB | signoff run, function bench |
+| Core current | 3.82 mA | signoff run, function bench |
+| Supply power, iref included | 10.4 mW | signoff run, function bench |
+| Supply to output, 1 to 100 MHz | -34.6 dB at 100 MHz | signoff run, supply bench |
+| Aggressor spur at rfout | -69.8 dBm at 416 MHz, -103 dBm in band | signoff sim supply at tt |
+
+![S-parameters and stability at tt](sparam_tt.png)
+
+K has its least value near 420 MHz, where the supply bond wire resonates with the on-die decoupling. The baseband's 32 MHz clock puts its 13th harmonic there, which sets the spur.
+
+## Test mode
+
+Raise test_en to enable the detector and the replica. Force 1.2 V on imon and read about 38 uA into the pin. Read det_out with a DC meter with the -30 dBm tone off and then on. The step is about 1.5 mV at tt. The gain read is 10 log10(step / 1 V) + 13.44 dB + 30 dB, where 13.44 dB is the constant that `make calibrate` made at tt. Over 20 mismatch seeds at tt the reading is within 0.04 dB of S21, and at the other corners within 0.8 dB (signoff run, detector bench). The replica reads about 10 % low at ss_cold and 10 % high at ff_cold, because the kit's threshold corner grows as a device shrinks. With test_en low, det_out is held at vss and both parts draw no current.
