@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/saddlenoise.toml
-BENCHES := sparam noise function detector twotone supply
+BENCHES := sparam noise bias function detector twotone supply
 PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 
 .PHONY: all install typical test unit signoff locus calibrate aggressor plots clean

@@ -24,7 +24,7 @@ Every figure below is from the schematic (no block is drawn yet). The tt and wor
 | NF at 2.45 GHz | at most 5.0 dB (stretch 3.0 dB) | 1.85 dB | 2.76 dB at ss_hot |
 | S11 at the board side of Lg, greatest in band | at most -8 dB (stretch -10 dB) | -13.5 dB | -10.8 dB at ss_hot |
 | Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB at ss_hot |
-| Detector gain error after calibration at tt | at most 2.5 dB | 0.04 dB (20 seeds) | see `detector_gain_corners` |
+| Detector gain error after calibration at tt | at most 2.5 dB | 0.04 dB (20 seeds) | 0.76 dB at ss_cold |
 | IIP3, two-tone at 2.44 and 2.46 GHz | at least -12 dBm | +1.1 dBm | tt only |
 | Supply power, test mode off, iref included | at most 14.4 mW | 10.4 mW | tt only |
 | Rollett K, least over 0.1 to 10 GHz | above 1 | 1.37 | 1.16 at ff_cold |

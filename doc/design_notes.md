@@ -22,6 +22,10 @@ The first grid of the locus search gave the same Zin for every Ls. `alter NAME l
 
 With the diode an exact quarter of M1 and its cascode an exact quarter of M2, the core ran at 3.89 mA. M2's Vds of 1.26 V lowers its threshold by drain-induced barrier lowering, so M1's drain sat 45 mV above the diode's. The bias cascode is now 62 fingers instead of 50, which brings the core to 3.85 mA at tt.
 
+## Core current spread over mismatch with a quarter-size diode
+
+With the bias diode at a quarter of M1 (50 unit fingers, 0.95 mA), 20 mismatch seeds at tt spread the core current from 3.69 to 3.99 mA, a sigma of 2 %, so the highest seed sat on the 3.99 mA edge of its window. The diode's Vt mismatch against M1 dominates, and it falls only with the diode's area. The diode is now half of M1 (100 unit fingers, 1.9 mA), the sigma is 1.5 % and the seeds span 3.70 to 3.92 mA. Supply power rises from 8.8 to 10.4 mW, inside its 14.4 mW limit.
+
 ## Gate overshoot during the supply ramp
 
 The first function run put the gate at 2.8 V during the ramp and left the core current drifting by 12 % after 480 ns. The bench's reference current was ideal and charged the diode's gate above the rail before the cascode gate, behind a 16 kohm divider and 3.6 pF, let the diode conduct. The bench's generator now needs 0.2 V of headroom, as a real one does, and the cascode divider is 4 kohm Thevenin. The run is 640 ns, and the drift over its last 100 ns is under 0.1 %.
