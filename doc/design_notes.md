@@ -37,3 +37,15 @@ Swapping C1 and C2 still left S21 at 10.4 dB, above its 8 dB limit, so that slip
 ## Included cell files need a comment title
 
 ngspice read the first line of an included cell file as a circuit line and stopped with "not enough parameters". Each cell file now begins with its title as a SPICE comment.
+
+## Replica read 2.7 % low with an exact cascode
+
+With its cascode at two unit fingers, the replica's drain sat 0.85 V below M2's, so drain-induced barrier lowering left the copy's Vds 47 mV short of M1's and imon read 2.7 % under core_ma / 100. The cascode is now three unit fingers, and the reading is 0.6 % low at tt.
+
+## Detector sink of unit fingers failed the settling check
+
+A follower sink built from three of M1's unit fingers spread from 6.5 to 13 uA over 20 seeds. On the low seed the output time constant grew past what the bench allows, and the drift check rejected the reading. The sink is now one long device (L 2 um, W 2 um), which spreads 1.2 % over the seeds.
+
+## Supply bench transient stopped with "Timestep too small"
+
+With a 10 ps step ceiling the aggressor transient stopped near 750 ns. ngspice's least step is 1e-11 of the ceiling, which near 1 us falls under the rounding of the time itself. The ceiling is 50 ps, checked against a 5 ps run (0.12 dB on the 416 MHz spur). ngspice also wrote a linearized record after the early stop, so the deck now writes the record only when the transient reached its end, and otherwise prints an Error line.
