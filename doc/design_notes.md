@@ -20,7 +20,7 @@ The first grid of the locus search gave the same Zin for every Ls. `alter NAME l
 
 ## Core current 2.4 % high
 
-With the diode an exact quarter of M1 and its cascode an exact quarter of M2, the core ran at 3.89 mA. M2's Vds of 1.26 V lowers its threshold by drain-induced barrier lowering, so M1's drain sat 45 mV above the diode's. The bias cascode is now 62 fingers instead of 50, which brings the core to 3.85 mA at tt.
+With the diode an exact quarter of M1 and its cascode an exact quarter of M2, the core ran at 3.89 mA. M2's Vds of 1.26 V lowers its threshold by drain-induced barrier lowering, so M1's drain sat 45 mV above the diode's. The bias cascode was made 62 fingers instead of 50, which brought the core to 3.85 mA. With the diode now half of M1 (next entry) its cascode is 140 fingers instead of 100, and the core runs at 3.81 mA at tt (bias bench, `signoff sim ... bias --corner tt`, schematic).
 
 ## Core current spread over mismatch with a quarter-size diode
 
