@@ -4,8 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/saddlenoise.toml
 BENCHES := sparam noise bias function detector twotone supply
 PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit signoff locus calibrate aggressor plots clean
+.PHONY: all install typical test unit layout signoff locus calibrate aggressor plots clean
 
 all: typical
 
@@ -20,8 +22,18 @@ typical:
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
+# Build each drawn block's GDS from its Magic script
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "== magic $<"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "Error: $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
 # Run the unit tests, then the whole sign-off on each configuration
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -35,7 +47,7 @@ signoff:
 
 # Regenerate the design data that is committed with its generator
 locus:
-	$(PYTHON) design/locus.py --workers 4
+	$(PYTHON) design/locus.py --workers 3
 
 calibrate:
 	$(PYTHON) design/calibrate.py
