@@ -11,10 +11,28 @@ Xcex gate source sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
 
 * input device, W = 130 um at 3.8 mA from the locus run
 * 200 fingers of 0.65 um so that a 1:100 replica is two equal fingers
-Xm1 middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=130 nf=200
-+ ad=18.85 as=19.04 pd=188 ps=189.88
+* Each drawn row holds 50 fingers between two shorted dummies, which LVS drops.
+* The source takes the 26 even diffusions, both row ends among them, and the drain
+* the 25 odd ones, so that the cascode node keeps the smaller junction.
+* Areas and perimeters are the drawn ones, 0.33 um inner and 0.31 um end diffusions,
+* with the gate edge in the perimeter as the models' permod = 1 expects.
+Xm1a middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm1b middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm1c middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm1d middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
 
 * cascode, equal to M1 so that the bias replica scales both alike
-Xm2 drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=130 nf=200
-+ ad=18.85 as=19.04 pd=188 ps=189.88
+* Its drain takes the 25 inner diffusions, because the drain capacitance tunes the tank.
+Xm2a drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm2b drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm2c drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm2d drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.551 pd=49.0 ps=50.88
 .ends lna_core
