@@ -4,16 +4,43 @@
 * diode at half of M1, the reference current 1.9 mA, because a quarter spread
 * the core current by 2 % per sigma over mismatch seeds
 * its gate is taken above the cascode so that its Vds follows M1's
-Xmb drop iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=65 nf=100
-+ ad=9.425 as=9.613 pd=94 ps=95.88
+* Each drawn row is 50 fingers with a shorted dummy at each end, which LVS drops.
+* Its 26 odd diffusions and the dummies' two outer ones are the source, its 25 even ones
+* the drain. Areas and perimeters are the drawn ones, 0.33 um inner and 0.31 um end
+* diffusions, with the gate edge in the perimeter as the models' permod = 1 expects.
+Xmb1 drop iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.98 pd=49.0 ps=54.8
+Xmb2 drop iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
++ ad=5.3625 as=5.98 pd=49.0 ps=54.8
 
 * cascode 140 fingers, not 100, because M2's higher Vds lowers its threshold and
 * an exact half would leave the diode lower than M1's drain
-Xmbc iref cascode drop vss sky130_fd_pr__nfet_01v8 L=0.15 W=91 nf=140
-+ ad=13.19 as=13.38 pd=131.6 ps=133.5
+* two drawn rows of 70 fingers with their dummies, drained like the diode's rows
+Xmbc1 iref cascode drop vss sky130_fd_pr__nfet_01v8 L=0.15 W=45.5 nf=70
++ ad=7.5075 as=8.125 pd=68.6 ps=74.4
+Xmbc2 iref cascode drop vss sky130_fd_pr__nfet_01v8 L=0.15 W=45.5 nf=70
++ ad=7.5075 as=8.125 pd=68.6 ps=74.4
 
-* source degeneration, twice the DC loss of Ls, 7.5 ohm
-Xrdeg degenerate vss sky130_fd_pr__res_generic_po w=8 l=1.18
+* source degeneration, 6.8 ohm in fifteen high-resistance poly strips in parallel
+* The strips' model counts their contact heads, which a low-value generic poly resistor
+* leaves out (about 145 ohm a licon). The value is a little under twice Ls's DC loss, so
+* that the core sits near 3.79 mA at tt, midway between the crossings where the kit's
+* resistor corner and the temperature pull it furthest apart.
+Xrdeg1 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg2 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg3 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg4 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg5 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg6 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg7 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg8 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg9 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg10 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg11 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg12 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg13 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg14 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
+Xrdeg15 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.51
 
 * gate feed Rb, 20 kohm keeps its noise under 0.1 dB
 Xrb iref bias vss sky130_fd_pr__res_high_po_0p35 l=18
