@@ -7,7 +7,7 @@ PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit layout signoff locus calibrate aggressor plots clean
+.PHONY: all install typical test unit layout signoff locus crossings calibrate aggressor plots pictures clean
 
 all: typical
 
@@ -49,6 +49,9 @@ signoff:
 locus:
 	$(PYTHON) design/locus.py --workers 3
 
+crossings: layout
+	$(PYTHON) design/crossings.py
+
 calibrate:
 	$(PYTHON) design/calibrate.py
 
@@ -57,6 +60,9 @@ aggressor:
 
 plots:
 	$(PYTHON) design/plots.py
+
+pictures: layout
+	$(PYTHON_EXE) design/layout_pictures.py
 
 clean:
 	rm -rf build spec .pytest_cache

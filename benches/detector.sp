@@ -12,12 +12,12 @@ Vsupply board_vdd 0 {vdd}
 Iref vdd iref 1.9m
 Rgenerator vdd iref 200k
 
-* test enable driver, raised at 5 ns with 1 ns edges, and high at DC for the ac run
-Vdrive drive 0 dc {vdd} pulse(0 {vdd} 5n 1n 1n 10u 20u)
+* test enable driver, high from the operating point on, as a tester holds it before it reads
+Vdrive drive 0 dc {vdd}
 Rdrive drive test_en 100
 
-* board source, 20 mV of EMF is -30 dBm available, tone on from 420 ns
-Vsource emf 0 dc 0 ac 1 sin(0 20m 2.45g 420n)
+* board source, 20 mV of EMF is -30 dBm available, tone on from 120 ns
+Vsource emf 0 dc 0 ac 1 sin(0 20m 2.45g 120n)
 Rsource emf board_rf 50
 
 * on-die 50 ohm load returned to die vss
@@ -43,24 +43,27 @@ set wr_vecnames
 ac lin 1 2.45e9 2.45e9
 let s21_db = db(2 * (v(rfout) - v(vss)) / v(emf))
 set s21_value = "$&s21_db"
-* settle, tone off window 300 to 400 ns, tone on window 650 to 800 ns
+* tone off window 40 to 110 ns, tone on window 270 to 350 ns
+* The runs are kept this short because every finger of the drawn blocks is its own device.
 * hold the step to 10 ps, because 20 ps reads the detector step 1.7 % low
-tran 5p 800n 0 10p
+tran 5p 350n 0 10p
 let calibration_db = v(calibration)[0]
 * average the tone-off window, logged apart so that only the figures are printed
-meas tran replica_mean avg i(vforce) from=300n to=400n > averages.log
-meas tran core_mean avg l.xdut.xls.lmain#branch from=300n to=400n >> averages.log
+meas tran replica_mean avg i(vforce) from=40n to=110n > averages.log
+meas tran core_mean avg l.xdut.xls.lmain#branch from=40n to=110n >> averages.log
 * print the current into imon and the core current through Ls
 let replica_ua = -replica_mean * 1e6
 let core_ma = core_mean * 1e3
+let replica_error_pct = (replica_ua / (core_ma * 10) - 1) * 100
 echo "replica_ua = $&replica_ua"
 echo "core_ma = $&core_ma"
+echo "replica_error_pct = $&replica_error_pct"
 * write the record and its settings for the measurement
 wrdata detector.dat v(det_out)
-echo "off_start 300e-9" > detector.txt
-echo "off_end 400e-9" >> detector.txt
-echo "on_start 650e-9" >> detector.txt
-echo "on_end 800e-9" >> detector.txt
+echo "off_start 40e-9" > detector.txt
+echo "off_end 110e-9" >> detector.txt
+echo "on_start 270e-9" >> detector.txt
+echo "on_end 350e-9" >> detector.txt
 echo "pin_dbm -30" >> detector.txt
 echo "s21_db $s21_value" >> detector.txt
 echo "calibration_db $&calibration_db" >> detector.txt

@@ -28,7 +28,8 @@ Rload rfout vss 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 640n 0 10p
+* run 6 of the slowest time constants past the ramp at the high-passive corners
+tran 10p 600n 0 10p
 linearize
 let out = v(rfout) - v(vss)
 let core = l.xdut.xls.lmain#branch
@@ -41,5 +42,8 @@ echo "window 4e-08" >> function.txt
 echo "load 50" >> function.txt
 echo "drift_span 1e-07" >> function.txt
 echo "drift_average 1e-08" >> function.txt
+echo "ramp_end 2.5e-08" >> function.txt
+echo "decay_start 1.5e-07" >> function.txt
+echo "decay_step 1e-07" >> function.txt
 .endc
 .end

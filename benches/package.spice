@@ -1,7 +1,7 @@
 * Board and package model
-.subckt package board_rf rfin board_vdd vdd vss lg=8.6n
+.subckt package board_rf rfin board_vdd vdd vss lg=6.1n
 
-* Lg, an SMT inductor on the board then a 1 nH bond wire, both at a Q of 75
+* Lg, a 5.1 nH SMT inductor (E24) on the board then a 1 nH bond wire, both at a Q of 75
 Xsmt board_rf bond inductor inductance={lg-1n} quality=75
 Xbond bond rfin inductor inductance=1n quality=75
 

@@ -2,9 +2,10 @@ saddlenoise S-parameters
 .include $ROOT/cells/saddlenoise.spice
 .include $ROOT/benches/package.spice
 
-* macro on the board
+* macro on the board, Lg the SMT part and its bond wire
+.param lg=6.1n
 Xdut rfin rfout vdd vss iref test_en det_out imon saddlenoise
-Xpackage board_rf rfin board_vdd vdd vss package
+Xpackage board_rf rfin board_vdd vdd vss package lg={lg}
 Vsupply board_vdd 0 {vdd}
 
 * reference current from the chip's bias generator

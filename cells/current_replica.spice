@@ -1,19 +1,26 @@
 * Switched core current replica
 .subckt current_replica iref cascode imon test_en enable_bar vdd vss
 
-* copy of M1 at 1:100, two of its 0.65 um unit fingers
-* The kit scales the corner threshold shift by total width, so at ss and ff the
-* copy shifts 10 mV more than M1 and reads about 10 % off core_ma / 100.
-Xcopy lower iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=2
-+ ad=0.1885 as=0.377 pd=1.88 ps=3.76
+* copy of M1 at 1:100, two of its 0.75 um unit fingers
+* Each finger is its own instance, as the drawn core extracts, because the kit scales its
+* corner and mismatch threshold shifts by each instance's width.
+Xcopy1 lower iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1
++ ad=0.2475 as=0.2325 pd=2.16 ps=2.12
+Xcopy2 lower iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1
++ ad=0.2475 as=0.2325 pd=2.16 ps=2.12
 
 * source degeneration, 100 x R_Ls = 377 ohm for Ls of 2.45 nH at a Q of 10
-Xdegenerate degenerate vss sky130_fd_pr__res_generic_po w=1 l=7.39
+* one wide high-resistance poly strip, whose model includes its contact heads
+Xdegenerate degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=5.36
 
 * cascode, three unit fingers, not two, because its drain sits 0.85 V below M2's
 * and two would leave the copy's Vds 47 mV under M1's, reading 2.7 % low
-Xcascode upper cascode lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.95 nf=3
-+ ad=0.377 as=0.377 pd=3.76 ps=3.76
+Xcascode1 upper cascode lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1
++ ad=0.2475 as=0.2475 pd=2.16 ps=2.16
+Xcascode2 upper cascode lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1
++ ad=0.2475 as=0.2475 pd=2.16 ps=2.16
+Xcascode3 upper cascode lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1
++ ad=0.2475 as=0.2475 pd=2.16 ps=2.16
 
 * output switch, 2 fingers of 2 um, saturated above 0.9 V on imon
 Xswitch imon test_en upper vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2

@@ -1,13 +1,13 @@
 * Square-law source-follower detector
 .subckt detector rfout det_out iref test_en enable_bar vdd vss
 
-* input divider, Cc 207 fF over Cg 403 fF and the follower's gate, 0.33 of rfout
-* so that 58 mV at rfout gives the gate 19 mV, under 25 mV with 2 dB more gain
+* input divider, Cc 207 fF over Cg 207 fF and the follower's gate, 0.46 of rfout
+* so that 47 mV at rfout, -30 dBm in with 13.5 dB of gain, gives the gate 22 mV, under 25 mV
 * Both plates are five times the follower's gate and wiring, so that the ratio holds when
 * the transistor and MIM corners part.
 * bottom plate c1 on rfout, so that its parasitic loads the low-impedance side
 Xcc gate rfout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * gate bias from iref, 47 kohm, 100 times the gate node's reactance at 2.45 GHz
 Xrbias iref gate vss sky130_fd_pr__res_high_po_0p35 l=46

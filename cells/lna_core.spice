@@ -6,33 +6,33 @@
 Xcdc1 bias pad sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 Xcdc2 bias pad sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* gate to source Cex, 170 fF from the locus run
-Xcex gate source sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22
+* gate to source Cex, 297 fF, the locus run's 350 fF less the drawn gate to source wiring
+Xcex gate source sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* input device, W = 130 um at 3.8 mA from the locus run
-* 200 fingers of 0.65 um so that a 1:100 replica is two equal fingers
+* input device, W = 150 um at 3.8 mA from the locus run
+* 200 fingers of 0.75 um so that a 1:100 replica is two equal fingers
 * Each drawn row holds 50 fingers between two shorted dummies, which LVS drops.
 * The source takes the 26 even diffusions, both row ends among them, and the drain
 * the 25 odd ones, so that the cascode node keeps the smaller junction.
 * Areas and perimeters are the drawn ones, 0.33 um inner and 0.31 um end diffusions,
 * with the gate edge in the perimeter as the models' permod = 1 expects.
-Xm1a middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
-Xm1b middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
-Xm1c middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
-Xm1d middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm1a middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
+Xm1b middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
+Xm1c middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
+Xm1d middle gate source vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
 
 * cascode, equal to M1 so that the bias replica scales both alike
 * Its drain takes the 25 inner diffusions, because the drain capacitance tunes the tank.
-Xm2a drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
-Xm2b drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
-Xm2c drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
-Xm2d drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=32.5 nf=50
-+ ad=5.3625 as=5.551 pd=49.0 ps=50.88
+Xm2a drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
+Xm2b drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
+Xm2c drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
+Xm2d drain cascode middle vss sky130_fd_pr__nfet_01v8 L=0.15 W=37.5 nf=50
++ ad=6.1875 as=6.405 pd=54.0 ps=56.08
 .ends lna_core

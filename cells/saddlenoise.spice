@@ -4,14 +4,19 @@
 * pad and dual clamp
 Xclamp rfin vdd vss esd_clamp
 
+* estimate the pad's substrate loss
+* The drawn pad's 36 fF reaches vss in extraction with no loss, so 50 ohm of substrate under
+* it is put back here as its parallel equivalent at 2.45 GHz.
+Rpadloss rfin vss 66k
+
 * core with its DC block
 Xcore rfin bias gate source cascode drain vss lna_core
 
-* estimate the gate resistance, 200 fingers of 0.65 um contacted at one end, plus wiring
-Rgate bias gate 0.85
+* estimate the gate resistance, 200 fingers of 0.75 um contacted at one end, plus wiring
+Rgate bias gate 0.9
 
-* source inductor, 2.45 nH at a Q of 10 from the locus run, off the drawn core
-Xls source vss inductor inductance=2.45n quality=10
+* source inductor, 2.725 nH at a Q of 10 from the locus run, off the drawn core
+Xls source vss inductor inductance=2.725n quality=10
 
 * bias
 Xbias iref bias cascode vdd vss bias_mirror
@@ -34,13 +39,11 @@ Xcsupply7 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcsupply8 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcsupply9 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcsupply10 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xrdamp damp vss sky130_fd_pr__res_generic_po w=10 l=0.6
+* damping in met1, 24 squares, because a poly resistor this small is mostly its contacts
+Rdamp damp vss sky130_fd_pr__res_generic_m1 w=2 l=48
 
-* estimated wire loads until layout
+* estimate the wires between blocks, the top level not being drawn
 Cwire_pad rfin vss 20f
-* estimate the DC block's bottom plate to substrate
-Cbottom rfin vss 45f
-Cwire_gate gate vss 10f
-Cwire_drain drain vss 15f
+Cwire_drain drain vss 10f
 Cwire_out rfout vss 10f
 .ends saddlenoise

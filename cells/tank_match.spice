@@ -1,11 +1,17 @@
 * LC drain tank with capacitive tap
 .subckt tank_match drain rfout vdd vss
 
-* tank inductor, 8 nH at a Q of 10 gives about 1.2 kohm in parallel and 47 mV of DC drop
-Xld vdd drain inductor inductance=8n quality=10
+* tank inductor, 7.25 nH at a Q of 10 gives about 1.1 kohm in parallel and 42 mV of DC drop
+* The value centres the S21 peak near 2.442 GHz at tt on the drawn blocks, extracted.
+Xld vdd drain inductor inductance=7.25n quality=10
 
 * tap C1 and C2 raise the 50 ohm load toward the tank's parallel resistance
-* 0.55 pF and 1.4 pF give the most in-band S21 with S22 under -15 dB at tt
+* 0.55 pF and 1.4 pF keep in-band S22 under -13 dB at tt with the detector's divider in place
 Xc1 drain rfout sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
-Xc2 rfout vss sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46
+Xc2 rfout tap sky130_fd_pr__cap_mim_m3_1 w=26.46 l=26.46
+
+* tap loss in met1, 8 squares of 1 ohm
+* It takes 0.1 dB at 2.45 GHz and holds Rollett K above 1 up to 10 GHz, where C2 shorts
+* rfout and an almost lossless output lets K fall under 1.
+Rtap tap vss sky130_fd_pr__res_generic_m1 w=2 l=16
 .ends tank_match

@@ -51,10 +51,10 @@ proc stack13 {cx cy} {
 }
 
 # unit finger, finger pitch and row pitch
-set wf 0.65
+set wf 0.75
 set lg 0.15
 set pitch 0.48
-set row_pitch 2.9
+set row_pitch [expr {2.25 + $wf}]
 # left edge of the rows' guard rings, and the gate column left of it
 set x0 3.0
 set gate_x1 1.9
@@ -83,6 +83,7 @@ proc bus {x y1 y2} {
 # and source band run on met2 to the buses named, and the ring's tie on met2 to vss.
 proc row {name nf cy drain_bus source_bus} {
     global wf lg pitch x0 gate_x1 bus_vss
+    set half [expr {$wf / 2.0}]
     set dh [expr {$nf * $pitch / 2.0 + 0.145}]
     set ro [expr {$dh + 0.51}]
     set cx [expr {$x0 + $ro}]
@@ -92,27 +93,27 @@ proc row {name nf cy drain_bus source_bus} {
     set strip0 [expr {$cx - $nf * $pitch / 2.0}]
     # top gate bar on the odd fingers' contacts, out to the gate column
     set last_top [expr {$gate0 + ($n - 1) * $pitch}]
-    rect metal1 $gate_x1 [expr {$cy + 0.485}] [expr {$last_top + 0.145}] [expr {$cy + 0.715}]
+    rect metal1 $gate_x1 [expr {$cy + $half + 0.16}] [expr {$last_top + 0.145}] [expr {$cy + $half + 0.39}]
     # bottom gate bar on the even fingers' contacts, leaving under the left dummy's contact
     set first_bottom [expr {$gate0 + 2 * $pitch}]
     set last_bottom [expr {$gate0 + $n * $pitch}]
-    rect metal1 [expr {$first_bottom - 0.145}] [expr {$cy - 1.015}] \
-            [expr {$last_bottom + 0.145}] [expr {$cy - 0.485}]
-    rect metal1 $gate_x1 [expr {$cy - 1.015}] [expr {$first_bottom - 0.145}] [expr {$cy - 0.865}]
+    rect metal1 [expr {$first_bottom - 0.145}] [expr {$cy - $half - 0.69}] \
+            [expr {$last_bottom + 0.145}] [expr {$cy - $half - 0.16}]
+    rect metal1 $gate_x1 [expr {$cy - $half - 0.69}] [expr {$first_bottom - 0.145}] [expr {$cy - $half - 0.54}]
     # tie each dummy's gate to its two diffusions, both on the source
-    rect metal1 [expr {$strip0 - 0.115}] [expr {$cy - 0.715}] \
-            [expr {$strip0 + $pitch + 0.115}] [expr {$cy - 0.325}]
+    rect metal1 [expr {$strip0 - 0.115}] [expr {$cy - $half - 0.39}] \
+            [expr {$strip0 + $pitch + 0.115}] [expr {$cy - $half - 0.0}]
     set strip_last [expr {$strip0 + $nf * $pitch}]
-    rect metal1 [expr {$strip_last - $pitch - 0.115}] [expr {$cy + 0.325}] \
-            [expr {$strip_last + 0.115}] [expr {$cy + 0.715}]
+    rect metal1 [expr {$strip_last - $pitch - 0.115}] [expr {$cy + $half + 0.0}] \
+            [expr {$strip_last + 0.115}] [expr {$cy + $half + 0.39}]
     # via1 on each drain in the upper half and each source in the lower half
     for {set j 1} {$j < $nf} {incr j} {
         set x [expr {$strip0 + $j * $pitch}]
         if {$j % 2 == 0} {
             set y1 [expr {$cy + 0.075}]
-            set y2 [expr {$cy + 0.335}]
+            set y2 [expr {$cy + $half + 0.01}]
         } else {
-            set y1 [expr {$cy - 0.335}]
+            set y1 [expr {$cy - $half - 0.01}]
             set y2 [expr {$cy - 0.075}]
         }
         rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
@@ -120,42 +121,52 @@ proc row {name nf cy drain_bus source_bus} {
     }
     # drain and source bands on met2, each ending on its bus with a via2
     set left [expr {$strip0 + $pitch - 0.2}]
-    rect metal2 $left [expr {$cy + 0.075}] [expr {$drain_bus + 0.35}] [expr {$cy + 0.75}]
-    rect via2 [expr {$drain_bus - 0.2}] [expr {$cy + 0.125}] [expr {$drain_bus + 0.2}] [expr {$cy + 0.7}]
-    rect metal2 $left [expr {$cy - 0.75}] [expr {$source_bus + 0.35}] [expr {$cy - 0.075}]
-    rect via2 [expr {$source_bus - 0.2}] [expr {$cy - 0.7}] [expr {$source_bus + 0.2}] [expr {$cy - 0.125}]
+    rect metal2 $left [expr {$cy + 0.075}] [expr {$drain_bus + 0.35}] [expr {$cy + $half + 0.425}]
+    rect via2 [expr {$drain_bus - 0.2}] [expr {$cy + 0.125}] [expr {$drain_bus + 0.2}] [expr {$cy + $half + 0.375}]
+    rect metal2 $left [expr {$cy - $half - 0.425}] [expr {$source_bus + 0.35}] [expr {$cy - 0.075}]
+    rect via2 [expr {$source_bus - 0.2}] [expr {$cy - $half - 0.375}] [expr {$source_bus + 0.2}] [expr {$cy - 0.125}]
     # tie the ring's top side to vss, through met1 and a via1 right of the ring
-    rect viali [expr {$cx - $dh}] [expr {$cy + 1.025}] [expr {$cx + $dh}] [expr {$cy + 1.195}]
+    rect viali [expr {$cx - $dh}] [expr {$cy + $half + 0.7}] [expr {$cx + $dh}] [expr {$cy + $half + 0.87}]
     set xv [expr {$cx + $ro + 0.43}]
-    rect metal1 [expr {$cx - $dh - 0.06}] [expr {$cy + 0.995}] [expr {$xv}] [expr {$cy + 1.225}]
-    rect metal1 [expr {$xv - 0.16}] [expr {$cy + 0.98}] [expr {$xv + 0.16}] [expr {$cy + 1.24}]
-    rect via1 [expr {$xv - 0.13}] [expr {$cy + 0.98}] [expr {$xv + 0.13}] [expr {$cy + 1.24}]
-    rect metal2 [expr {$xv - 0.2}] [expr {$cy + 0.95}] [expr {$bus_vss + 0.35}] [expr {$cy + 1.27}]
-    rect via2 [expr {$bus_vss - 0.2}] [expr {$cy + 0.97}] [expr {$bus_vss + 0.2}] [expr {$cy + 1.25}]
+    rect metal1 [expr {$cx - $dh - 0.06}] [expr {$cy + $half + 0.67}] [expr {$xv}] [expr {$cy + $half + 0.9}]
+    rect metal1 [expr {$xv - 0.16}] [expr {$cy + $half + 0.655}] [expr {$xv + 0.16}] [expr {$cy + $half + 0.915}]
+    rect via1 [expr {$xv - 0.13}] [expr {$cy + $half + 0.655}] [expr {$xv + 0.13}] [expr {$cy + $half + 0.915}]
+    rect metal2 [expr {$xv - 0.2}] [expr {$cy + $half + 0.625}] [expr {$bus_vss + 0.35}] [expr {$cy + $half + 0.945}]
+    rect via2 [expr {$bus_vss - 0.2}] [expr {$cy + $half + 0.645}] [expr {$bus_vss + 0.2}] [expr {$cy + $half + 0.925}]
 }
 
 puts "bias_mirror: degeneration and rows"
-# Place the degeneration's fifteen strips side by side in one row along the bottom.
+# Place the degeneration's strips side by side in one row along the bottom, an odd count
+# centred on deg_x, each head's contacts half a length from deg_y.
+set deg_strips 15
+set deg_length 0.8
+set deg_half [expr {($deg_strips - 1) / 2}]
+set deg_head [expr {$deg_length / 2.0 - 0.255}]
 set deg_x 49.2
-set deg_y 2.5
+set deg_y [expr {2.5 + $deg_head}]
 set deg_pitch 6.21
-place sky130_fd_pr__res_high_po_5p73 xdegenerate $deg_x $deg_y 0 [list l 0.51 nx 15 guard 0]
-set deg_left [expr {$deg_x - 7 * $deg_pitch - 2.9}]
-set deg_right [expr {$deg_x + 7 * $deg_pitch + 2.9}]
+place sky130_fd_pr__res_high_po_5p73 xdegenerate $deg_x $deg_y 0 [list l $deg_length nx $deg_strips guard 0]
+set deg_left [expr {$deg_x - $deg_half * $deg_pitch - 2.9}]
+set deg_right [expr {$deg_x + $deg_half * $deg_pitch + 2.9}]
 
 # Draw the rows, diode Mb below, cascode Mbc above.
-set y_mb2 6.6
+set y_mb2 [expr {6.275 + $wf / 2.0 + 2 * $deg_head}]
 set y_mb1 [expr {$y_mb2 + $row_pitch}]
 set y_mbc2 [expr {$y_mb1 + $row_pitch}]
 set y_mbc1 [expr {$y_mbc2 + $row_pitch}]
+# Lift the channel and the MIMs above it by what the rows grew past 0.65 um fingers.
+set lift [expr {$y_mbc1 + $wf / 2.0 - 15.625}]
+foreach name {vss_y1 vss_y2 iref_y1 iref_y2 cascode_y1 cascode_y2} {
+    set $name [expr {[set $name] + $lift}]
+}
 row xmb2 52 $y_mb2 $bus_drop $bus_degenerate
 row xmb1 52 $y_mb1 $bus_drop $bus_degenerate
 row xmbc2 72 $y_mbc2 $bus_iref $bus_drop
 row xmbc1 72 $y_mbc1 $bus_iref $bus_drop
 
 # Join each group's gate bars in the gate column.
-rect metal1 $gate_x1 [expr {$y_mb2 - 1.015}] $gate_x2 [expr {$y_mb1 + 0.715}]
-rect metal1 $gate_x1 [expr {$y_mbc2 - 1.015}] $gate_x2 [expr {$y_mbc1 + 0.715}]
+rect metal1 $gate_x1 [expr {$y_mb2 - $wf / 2.0 - 0.69}] $gate_x2 [expr {$y_mb1 + $wf / 2.0 + 0.39}]
+rect metal1 $gate_x1 [expr {$y_mbc2 - $wf / 2.0 - 0.69}] $gate_x2 [expr {$y_mbc1 + $wf / 2.0 + 0.39}]
 
 # Raise the cascode gate to met3 there, and up to its met4 line.
 set gate_x [expr {($gate_x1 + $gate_x2) / 2.0}]
@@ -178,20 +189,22 @@ via via3 $iref_x [expr {($iref_y1 + $iref_y2) / 2.0}] 0.4 0.6
 bus $bus_iref [expr {$y_mbc2 + 0.075}] $iref_y2
 via via3 $bus_iref [expr {($iref_y1 + $iref_y2) / 2.0}] 0.4 0.6
 bus $bus_drop [expr {$y_mb2 + 0.075}] [expr {$y_mbc1 - 0.075}]
-bus $bus_degenerate [expr {$deg_y + 0.28}] [expr {$y_mb1 - 0.075}]
-bus $bus_vss [expr {$deg_y - 2.22}] $vss_y2
+bus $bus_degenerate [expr {$deg_y + $deg_head + 0.28}] [expr {$y_mb1 - 0.075}]
+bus $bus_vss [expr {$deg_y - $deg_head - 2.22}] $vss_y2
 via via2 $bus_vss [expr {($vss_y1 + $vss_y2) / 2.0}] 0.4 0.8
 
 # Join the strips' upper heads on a met2 band to the degenerate bus, and the lower heads on
 # another to the vss bus.
-rect metal2 $deg_left [expr {$deg_y + 0.28}] $deg_right [expr {$deg_y + 2.22}]
-via via2 $bus_degenerate [expr {$deg_y + 1.25}] 0.4 1.6
-rect metal2 $deg_left [expr {$deg_y - 2.22}] $deg_right [expr {$deg_y - 0.28}]
-via via2 $bus_vss [expr {$deg_y - 1.25}] 0.4 1.6
-for {set i -7} {$i <= 7} {incr i} {
+set upper [expr {$deg_y + $deg_head}]
+set lower [expr {$deg_y - $deg_head}]
+rect metal2 $deg_left [expr {$upper + 0.28}] $deg_right [expr {$upper + 2.22}]
+via via2 $bus_degenerate [expr {$upper + 1.25}] 0.4 1.6
+rect metal2 $deg_left [expr {$lower - 2.22}] $deg_right [expr {$lower - 0.28}]
+via via2 $bus_vss [expr {$lower - 1.25}] 0.4 1.6
+for {set i -$deg_half} {$i <= $deg_half} {incr i} {
     set x [expr {$deg_x + $i * $deg_pitch}]
-    rect via1 [expr {$x - 2.6}] [expr {$deg_y + 0.3}] [expr {$x + 2.6}] [expr {$deg_y + 2.2}]
-    rect via1 [expr {$x - 2.6}] [expr {$deg_y - 2.2}] [expr {$x + 2.6}] [expr {$deg_y - 0.3}]
+    rect via1 [expr {$x - 2.6}] [expr {$upper + 0.3}] [expr {$x + 2.6}] [expr {$upper + 2.2}]
+    rect via1 [expr {$x - 2.6}] [expr {$lower - 2.2}] [expr {$x + 2.6}] [expr {$lower - 0.3}]
 }
 
 puts "bias_mirror: resistors, MIMs and channel"
@@ -206,7 +219,7 @@ proc resistor {name l cy} {
 set y_rb 14.8
 set y_rtop 11.3
 set y_rbottom 9.8
-set rb_end [resistor xrb 18 $y_rb]
+set rb_end [resistor xrb 14.1 $y_rb]
 set rtop_end [resistor xrtop 4.5 $y_rtop]
 set rbottom_end [resistor xrbottom 18.5 $y_rbottom]
 
@@ -241,7 +254,7 @@ via via1 $rv_x $y_rbottom 0.3 0.3
 rect metal2 [expr {$rv_x - 0.25}] [expr {$y_rbottom - 0.25}] [expr {$rv_x + 0.25}] $vss_y2
 
 # MIM row above the channel, Ccascode, Ccascode2 and Cbias from the left.
-set mim_y 36.2
+set mim_y [expr {36.2 + $lift}]
 set mim_pitch 33.2
 set mim_x0 16.0
 set mims {xccascode xccascode2 xcbias}

@@ -108,10 +108,11 @@ rect metal1 [expr {$rbias_end - 1.9}] [expr {$y_rbias - 0.25}] [expr {$rbias_end
 
 # Place the MIMs on top with their lower edges aligned, Cc turned over, Cg and the hold.
 set x_cc 6.13
-set x_cg 21.33
+set cg_side 10
+set x_cg [expr {21.33 - (14 - $cg_side) / 2.0}]
 set x_hold 39.435
 place sky130_fd_pr__cap_mim_m3_1 xcc $x_cc [expr {$y_mim + 5.2}] flip [list w 10 l 10]
-place sky130_fd_pr__cap_mim_m3_1 xcg $x_cg [expr {$y_mim + 7.2}] 0 [list w 14 l 14]
+place sky130_fd_pr__cap_mim_m3_1 xcg $x_cg [expr {$y_mim + $cg_side / 2.0 + 0.2}] 0 [list w $cg_side l $cg_side]
 place sky130_fd_pr__cap_mim_m3_1 xhold $x_hold [expr {$y_mim + 8.105}] 0 [list w 15.81 l 15.81]
 set top_plate_y [expr {$y_mim + 0.395}]
 

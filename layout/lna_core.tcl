@@ -1,11 +1,11 @@
 # LNA core layout
 
 # Sizes, each also in cells/lna_core.spice
-set finger_width 0.65     ;# um, M1 and M2
+set finger_width 0.75     ;# um, M1 and M2
 set finger_length 0.15    ;# um
 set fingers 200           ;# each of M1 and M2
 set rows 4                ;# rows of M1 and of M2
-set cex_side 9.22         ;# um, Cex
+set cex_side 12.0         ;# um, Cex
 set cdc_side 27           ;# um, each of the two Cdc units
 
 # Strap widths in um

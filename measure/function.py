@@ -9,7 +9,7 @@ from measure.wrdata import read_wrdata
 
 SETTINGS_FILE = "function.txt"
 RECORD_FILE = "function.dat"
-KEYS = ("pin_dbm", "frequency", "window", "load", "drift_span", "drift_average")
+KEYS = ("pin_dbm", "frequency", "window", "load", "drift_span", "drift_average", "ramp_end", "decay_start", "decay_step")
 
 
 def mean_over(table, name, start, end):
@@ -22,6 +22,17 @@ def mean_over(table, name, start, end):
         raise MeasureError(f"{table.path.name} holds fewer than 5 samples between {start:.4g} s and {end:.4g} s")
     values = table.real(name)
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def settling_time_constant(table, start, step, average):
+    """Return the core current's slowest time constant from three means a step apart, as for a single exponential."""
+    means = [mean_over(table, "core", start + k * step, start + k * step + average) for k in range(3)]
+    first, second = means[0] - means[1], means[1] - means[2]
+    # Refuse a record whose current does not decay as one exponential
+    if first == 0 or second == 0 or first * second < 0 or abs(second) >= abs(first):
+        raise MeasureError(f"{table.path.name}: the core current does not settle as one exponential from "
+                           f"{start:.4g} s (steps of {first:.4g} A and {second:.4g} A)")
+    return step / float(np.log(first / second))
 
 
 def figures(directory):
@@ -45,11 +56,17 @@ def figures(directory):
     late = mean_over(table, "core", end - average, end)
     early = mean_over(table, "core", end - span - average, end - span)
     say(f"{RECORD_FILE}: {len(output)} samples in the window, core {core * 1e3:.4g} mA, gate {gate:.4g} V")
+    # Count the slowest time constants from the end of the supply ramp to the window
+    tau = settling_time_constant(table, settings["decay_start"], settings["decay_step"], average)
+    settled = (end - window - settings["ramp_end"]) / tau
+    say(f"{RECORD_FILE}: core current settles with {tau * 1e9:.4g} ns, {settled:.3g} time constants before the window")
     return {
         "gain_db": float(gain),
         "core_ma": core * 1e3,
         "core_drift_pct": (late - early) / late * 100.0,
         "supply_mw": power * 1e3,
         "gate_v": gate,
+        "settle_tau_ns": tau * 1e9,
+        "settled_taus": settled,
     }
 

@@ -84,4 +84,6 @@ def figures(directory):
         "k_min": least_k(frequency, k),
         "delta_max": float(np.max(delta)),
         "s22_max": float(np.max(abs(s22))),
+        "s22_band_max_db": float(np.max(decibels(abs(s22[band])))),
+        "s21_peak_ghz": float(frequency[int(np.argmax(abs(s21)))] / 1e9),
     }

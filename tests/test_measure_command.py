@@ -26,7 +26,7 @@ def test_good_sparam(tmp_path):
     print("measuring a good sweep, by --dir and by SIGNOFF_DIR")
     (tmp_path / "sparam.dat").write_text(sparam_text())
     found = figures_of(run_measure("sparam", tmp_path))
-    assert list(found) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s22_max"]
+    assert list(found) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s22_max", "s22_band_max_db", "s21_peak_ghz"]
     assert figures_of(run_measure("sparam", None, SIGNOFF_DIR=str(tmp_path))) == found
 
 

@@ -125,7 +125,7 @@ EDGES = {
     "S_1_1": polar(np.array([0.9, 0.7, 0.8, 0.2, 0.15, 0.1, 0.2, 0.25, 0.85, 0.6, 0.7, 0.8]), 40),
     "S_2_1": polar(np.array([0.5, 2.0, 1.0, 3.0, 3.5, 4.0, 3.6, 3.2, 1.1, 1.5, 0.9, 0.4]), -70),
     "S_1_2": polar(np.array([0.05, 0.04, 0.03, 0.03, 0.03, 0.03, 0.03, 0.03, 0.03, 0.06, 0.2, 0.1]), 30),
-    "S_2_2": polar(np.array([0.3, 0.3, 0.4, 0.4, 0.4, 0.4, 0.4, 0.4, 0.4, 0.3, 0.7, 0.5]), -20),
+    "S_2_2": polar(np.array([0.3, 0.3, 0.9, 0.4, 0.45, 0.35, 0.5, 0.3, 0.8, 0.3, 0.7, 0.5]), -20),
 }
 
 
@@ -143,7 +143,9 @@ def test_worst_found_in_any_order(tmp_path, order):
     # Expect the band edges, inclusive, and nothing outside them
     assert found["s21_min_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-4)
     assert found["s11_max_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-4)
-    assert found["s22_max"] == pytest.approx(0.7, rel=1e-6)
+    assert found["s22_max"] == pytest.approx(0.9, rel=1e-6)
+    assert found["s22_band_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert found["s21_peak_ghz"] == pytest.approx(2.45, abs=1e-9)
     s11, s21, s12, s22 = (EDGES[name] for name in ORDER)
     assert found["k_min"] == pytest.approx(rollett_k_from_y(s11, s21, s12, s22).min(), rel=1e-5)
     assert found["delta_max"] == pytest.approx(abs(s11 * s22 - s12 * s21).max(), rel=1e-5)

@@ -4,7 +4,7 @@ Each entry is a failure met while designing saddlenoise, with its cause and the 
 
 ## Simultaneous match out of reach with the pad capacitance
 
-The locus search first looked for Re[Zopt] = Re[Zin] = 50 ohm at the pad. No width between 50 and 300 um reaches it. With Cp near 280 fF and the Miller part of Cgd in parallel with the core, Re[Zin] tops out near 35 to 45 ohm, and by then Cex has pulled Re[Zopt] down to 25 to 35 ohm. The cause is the shunt capacitance at the pad, which scales the core's real part down by roughly (Xp / (X + Xp))^2. The search now holds the power match (S11 at most -15 dB at the board side of Lg, with Lg cancelling Im[Zin]) and takes the Cex and Ls of least NF on that set. That point is also where Re[Zopt] comes nearest 50 ohm, and `design/locus.csv` records both real parts there.
+The first note here said that no width reaches Re[Zopt] = Re[Zin] = 50 ohm. That was wrong. Both real parts do reach 50 ohm, but only far outside the power-matched region, and there the imaginary parts are nowhere near conjugate. On the grid of `design/locus_map.png` (150 um, tt, schematic, `make locus`) Re[Zin] and Re[Zopt] come nearest 50 ohm together at Cex 1.2 pF and Ls 5.5 nH, where Zin is 43 - j82 ohm and Zopt is 51 - j3 ohm. A single Lg cancels one of the two imaginary parts, never both, so the noise match and the power match part by about 80 ohm of reactance. The kit's nfet_01v8 has no induced gate noise, which moves Zopt away from the classical Zin*. The search therefore holds the power match (S11 at most -13 dB at the board side of Lg, with Lg cancelling Im[Zin]), takes the least NF there, and records NF minus NFmin of the matched amplifier at each width (0.54 dB at the design point).
 
 ## Match at -20 dB cost gain
 
@@ -49,3 +49,70 @@ A follower sink built from three of M1's unit fingers spread from 6.5 to 13 uA o
 ## Supply bench transient stopped with "Timestep too small"
 
 With a 10 ps step ceiling the aggressor transient stopped near 750 ns. ngspice's least step is 1e-11 of the ceiling, which near 1 us falls under the rounding of the time itself. The ceiling is 50 ps, checked against a 5 ps run (0.12 dB on the 416 MHz spur). ngspice also wrote a linearized record after the early stop, so the deck now writes the record only when the transient reached its end, and otherwise prints an Error line.
+
+## Locus refused nothing it could not reach
+
+The bias sweep of the locus search stopped at 1.2 V, and np.interp returned its end value silently, so 20 um was recorded at 2.41 mA as if it were at 3.8 mA. Widths under 84 um put fingers under the model's 0.42 um least, and the bare device's 0.5 V drain left saturation at narrow widths. The search now sweeps the gate to 1.8 V and stops with an error where the sweep does not reach 3.8 mA, where a finger falls under 0.42 um, or where the bare device's Vdsat comes within 0.1 V of its 0.9 V drain. A pytest shows that a width of 50 or 60 um is refused.
+
+## The drawn pad raised Cp and cost noise figure
+
+Sizing the clamp on the extracted block (`signoff run signoff/esd_clamp.toml`) gave 34 fingers a device and 258 to 301 fF over the corners, where the schematic of the same clamp reads 150 to 193 fF. The pad's metal and the coupling between each pad strip and its neighbouring rail strips add about 110 fF that the device model leaves out. The locus search was run again with 278 fF (the tt figure) and the pad's loss. At S11 of -15 dB its NF rose from 1.42 to 2.28 dB and the gain at the pad fell by 3.5 dB, because Ls and Cex both had to grow. The match target is now -13 dB, which gives 1.88 dB and 1.5 dB more gain at the pad, and the sparam bench keeps S11 under -9 dB at every corner with Lg at 5 % either side.
+
+## Flat locus and the choice of width
+
+With the drawn pad in place the locus NF lies within 0.05 dB from 84 to 150 um. The search now treats widths within 0.1 dB of the least NF as equal and takes the one of most gain among them, which is 150 um (200 fingers of 0.75 um). Gain ahead of the mixer matters more to the receiver than a few hundredths of a dB here.
+
+## Generic poly degeneration was mostly contacts
+
+The bias diode's 7.5 ohm degeneration was res_generic_po, whose model is rsh l / w with no end term, while each poly licon is about 145 ohm. In silicon it would have been about 20 ohm and run the core 11 to 22 % high, with every run still printing 3.82 mA. The degeneration, the replica's 377 ohm and the detector's 500 ohm filter are now res_high_po strips, whose model includes the contact heads, and the 3 ohm supply damping is met1.
+
+## Core current follows the resistor corner
+
+The degeneration compensates the DC drop across Ls's loss, which the model holds fixed, so the core current follows the kit's resistor corner by about 3 % (ff, 1.89 V, -40 C with res and cap high, against ss, 1.71 V, 85 C with res and cap low). Three attempts were recorded against the core_current_crossings row:
+
+1. High-resistance poly strips sized with their heads, the nominal centred between the crossings. Schematic, 0.65 um fingers, 20 seeds: 3.69 to 4.10 mA at the high crossing.
+2. A bypassed tail of 15 to 20 ohm under Ls, with the diode degenerated to match, so that both see the same DC degeneration and the mirror's errors shrink by about half. The window was met on the schematic (3.69 to 3.93 mA), but the bypass made M1's source capacitive below 1 GHz and Rollett K fell to 0.58 at 0.42 GHz, so the tail was taken out.
+3. Wider unit fingers (0.75 um, W 150 um from the locus) to cut the kit's width-scaled threshold spread. Extracted, 20 seeds: 3.68 to 4.10 mA at the high crossing and 3.53 to 3.84 mA at the low one. The wider device runs at a higher gm/Id, which took back what the wider finger gave.
+
+The row stays unmet and listed in signoff/pending with these figures.
+
+## Extracted fingers spread twice as far as the schematic
+
+The kit scales each instance's threshold shift, at the corners and over mismatch, by factors in 1/w and 1/(w l) of the instance's width. Written with nf, w is the whole device. Extracted, every finger is its own device of 0.75 um. The shift then lands about twice as hard, so the diode's gate moved 27 mV at ss_hot and ff_cold against the schematic (`signoff run signoff/bias_mirror.toml`), and the core current spread over 20 seeds at tt went from a sigma of 1.2 % on the schematic to 2.6 % extracted. The replica is now written finger by finger as well, so that it tracks the extracted core. The core_current_spread row is unmet extracted (3.59 to 3.95 mA at tt) and listed in signoff/pending.
+
+## Rollett K under 1 at 10 GHz with the core extracted
+
+With the extracted core, K fell to 0.84 at 10 GHz, where C2 shorts rfout and the output is almost lossless, so |S22| reached 0.99995. A 1 ohm met1 resistor in series with C2 gives the output some loss there. It costs about 0.1 dB at 2.45 GHz, and K is now least near 0.42 GHz at 2.4 or more.
+
+## Tank peaked at 2.35 GHz
+
+With the drawn core and the detector's larger divider on rfout, the S21 peak sat at 2.35 GHz at tt. Ld is now 7.25 nH, which puts the peak at 2.447 GHz (sparam bench, tt, drawn blocks extracted).
+
+## Lg at 8.6 nH was no part
+
+The 7.6 nH SMT part that 8.6 nH needed is no E-series value. With the drawn pad, Lg is now a 5.1 nH E24 part and the 1 nH bond wire. Swept over E24 parts at tt, 4.7 nH gave -11.6 dB of in-band S11, 5.1 nH -11.8 dB and 5.6 nH -10.6 dB.
+
+## Extracted detector runs took ten minutes
+
+Every finger of the drawn blocks is its own device, about 900 in all, so one 800 ns detector transient took about ten minutes. The detector bench now holds test_en high from the operating point, as a tester does before it reads, and takes its windows at 40 to 110 ns and 270 to 350 ns. The extracted run at tt takes about 4.5 minutes.
+
+## Detector step shrank to 0.5 mV
+
+With the drawn pad the amplifier's gain fell by about 2 dB, and the extracted gate node loaded the divider, so the step fell to 0.52 mV, and the tone-off window still drifted by more than a tenth of it. Cg is now equal to Cc (207 fF each), a ratio of 0.46, and the step is 1.56 mV at tt, extracted.
+
+## Bias settling at the high-passive corners
+
+The function bench measured the core current drifting 0.34 % over its last 100 ns at ss_cold. The measurement now fits the core current's decay from three windows after the supply ramp, finds the slowest time constant (88 ns at ss_cold, Rb with Cdc), and prints how many of them pass before the tone window. The time constant first came out at 112 ns at ss_cold with the 150 um core, 4.8 of them in the run, so Rb is now 15 kohm, the least that keeps its noise under 0.1 dB, and the row function_settling holds at least five at every corner in the 600 ns run.
+
+## Layout slips met while drawing
+
+- The clamp's generator strips of 0.23 um met1 lacked via1's one-direction enclosure (562 via.5a errors). Each strip's met1 is now 0.26 um wide over its via.
+- The core's generator puts full-height met1 stubs on every contact, which added 30 fF between drain and middle. Contacts now get mcon and via1 only on the half that faces their strap (18 fF).
+- The core's gate straps at 0.45 um beside the middle and drain straps put 23 fF on the drain. Gate straps are now 0.23 um with a 0.3 um gap, and the drain carries 40 fF in all.
+- A gate feed onto M1's straps every ten fingers added 25 fF between gate and source. The straps are now fed at both ends only.
+- The detector's single-finger switches failed met1's least area, and the bias mirror's vss line stopped short of one MIM's bottom plate. Both were drawn again.
+- Widening the unit finger to 0.75 um broke the bias mirror's straps, which were drawn at fixed offsets for 0.65 um. They now follow the finger width.
+
+## Magic counts metal inside each MIM
+
+Magic's extraction adds the metal4 over metal3 capacitance across each MIM's area on top of the kit's MIM model, about 4.5 % of the MIM (18 fF on a 14 um square). The top plate shields that metal in silicon, so the extracted Cdc, Cex and divider plates read about 4.5 % high. Nothing was changed for it.
