@@ -42,8 +42,8 @@ MATCH_DB = -13.0
 # Treat widths within a tenth of a dB of the least NF as equal, and take the one of most gain among them.
 NF_TIE_DB = 0.1
 LS_GRID = np.linspace(1.0e-9, 6.0e-9, 21)
-MAP_CEX = np.linspace(0.0, 1.2e-12, 25)
-MAP_LS = np.linspace(1.0e-9, 7.0e-9, 25)
+MAP_CEX = np.linspace(0.0, 2.0e-12, 26)
+MAP_LS = np.linspace(1.0e-9, 8.0e-9, 29)
 
 
 class LocusError(Exception):
@@ -326,7 +326,7 @@ def plot_map(width, zin, zopt, design, path):
     i, j = np.unravel_index(np.argmin(distance), distance.shape)
     gap = zin[i, j].imag + zopt[i, j].imag
     axis.plot(cex[i, j], ls[i, j], "ks", label=f"both near 50 ohm, Im[Zin] + Im[Zopt] = {gap:.0f} ohm")
-    axis.plot(design["cex_ff"], design["ls_nh"], "o", color="C2", label="design point (S11 at most -15 dB)")
+    axis.plot(design["cex_ff"], design["ls_nh"], "o", color="C2", label=f"design point (S11 at most {MATCH_DB:g} dB)")
     axis.plot([], [], color="C0", label="Re[Zin] (ohm)")
     axis.plot([], [], color="C3", linestyle="--", label="Re[Zopt] (ohm)")
     axis.set_xlabel("Cex (fF)")

@@ -4,7 +4,7 @@ Each entry is a failure met while designing saddlenoise, with its cause and the 
 
 ## Simultaneous match out of reach with the pad capacitance
 
-The first note here said that no width reaches Re[Zopt] = Re[Zin] = 50 ohm. That was wrong. Both real parts do reach 50 ohm, but only far outside the power-matched region, and there the imaginary parts are nowhere near conjugate. On the grid of `design/locus_map.png` (150 um, tt, schematic, `make locus`) Re[Zin] and Re[Zopt] come nearest 50 ohm together at Cex 1.2 pF and Ls 5.5 nH, where Zin is 43 - j82 ohm and Zopt is 51 - j3 ohm. A single Lg cancels one of the two imaginary parts, never both, so the noise match and the power match part by about 80 ohm of reactance. The kit's nfet_01v8 has no induced gate noise, which moves Zopt away from the classical Zin*. The search therefore holds the power match (S11 at most -13 dB at the board side of Lg, with Lg cancelling Im[Zin]), takes the least NF there, and records NF minus NFmin of the matched amplifier at each width (0.54 dB at the design point).
+The first note here said that no width reaches Re[Zopt] = Re[Zin] = 50 ohm. That was wrong. Both real parts do reach 50 ohm, but only far outside the power-matched region, and there the imaginary parts are nowhere near conjugate. On the grid of `design/locus_map.png` (150 um, tt, schematic, `make locus`) Re[Zin] and Re[Zopt] come nearest 50 ohm together at Cex 1.92 pF and Ls 5.25 nH, where Zin is 49.8 - j60.2 ohm and Zopt is 47.6 - j26.2 ohm. A conjugate match needs Im[Zopt] at +60 ohm, so one Lg cancels one of the two imaginary parts, never both, and the noise match and the power match part by about 86 ohm of reactance. The kit's nfet_01v8 has no induced gate noise, which moves Zopt away from the classical Zin*. The search therefore holds the power match (S11 at most -13 dB at the board side of Lg, with Lg cancelling Im[Zin]), takes the least NF there, and records NF minus NFmin of the matched amplifier at each width (0.53 dB at the design point).
 
 ## Match at -20 dB cost gain
 
@@ -56,7 +56,7 @@ The bias sweep of the locus search stopped at 1.2 V, and np.interp returned its 
 
 ## The drawn pad raised Cp and cost noise figure
 
-Sizing the clamp on the extracted block (`signoff run signoff/esd_clamp.toml`) gave 34 fingers a device and 258 to 301 fF over the corners, where the schematic of the same clamp reads 150 to 193 fF. The pad's metal and the coupling between each pad strip and its neighbouring rail strips add about 110 fF that the device model leaves out. The locus search was run again with 278 fF (the tt figure) and the pad's loss. At S11 of -15 dB its NF rose from 1.42 to 2.28 dB and the gain at the pad fell by 3.5 dB, because Ls and Cex both had to grow. The match target is now -13 dB, which gives 1.88 dB and 1.5 dB more gain at the pad, and the sparam bench keeps S11 under -9 dB at every corner with Lg at 5 % either side.
+Sizing the clamp on the extracted block (`signoff run signoff/esd_clamp.toml`) gave 34 fingers a device and 258 to 301 fF over the corners, where the schematic of the same clamp reads 150 to 193 fF. The pad's metal and the coupling between each pad strip and its neighbouring rail strips add about 110 fF that the device model leaves out. The locus search was run again with 278 fF (the tt figure) and the pad's loss. At S11 of -15 dB its NF rose from 1.42 to 2.28 dB and the gain at the pad fell by 3.5 dB, because Ls and Cex both had to grow. The match target is now -13 dB, which gives 1.88 dB at 150 um and 1.5 dB more gain at the pad, and the sparam bench keeps S11 under -9 dB at every corner with Lg at 5 % either side.
 
 ## Flat locus and the choice of width
 
