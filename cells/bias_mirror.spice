@@ -21,10 +21,10 @@ Xmbc1 iref cascode drop vss sky130_fd_pr__nfet_01v8 L=0.15 W=52.5 nf=70
 Xmbc2 iref cascode drop vss sky130_fd_pr__nfet_01v8 L=0.15 W=52.5 nf=70
 + ad=8.6625 as=9.375 pd=75.6 ps=81.6
 
-* source degeneration, 6.8 ohm in fifteen high-resistance poly strips in parallel
+* source degeneration, 7.9 ohm in fifteen high-resistance poly strips in parallel
 * The strips' model counts their contact heads, which a low-value generic poly resistor
 * leaves out (about 145 ohm a licon). The value is a little under twice Ls's DC loss, so
-* that the core sits near 3.79 mA at tt, midway between the crossings where the kit's
+* that the core sits near 3.81 mA at tt, midway between the crossings where the kit's
 * resistor corner and the temperature pull it furthest apart.
 Xrdeg1 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.8
 Xrdeg2 degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=0.8

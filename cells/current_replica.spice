@@ -9,9 +9,9 @@ Xcopy1 lower iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1
 Xcopy2 lower iref degenerate vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1
 + ad=0.2475 as=0.2325 pd=2.16 ps=2.12
 
-* source degeneration, 100 x R_Ls = 377 ohm for Ls of 2.45 nH at a Q of 10
+* source degeneration, 100 x R_Ls = 419 ohm for Ls of 2.725 nH at a Q of 10
 * one wide high-resistance poly strip, whose model includes its contact heads
-Xdegenerate degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=5.36
+Xdegenerate degenerate vss vss sky130_fd_pr__res_high_po_5p73 l=6.1
 
 * cascode, three unit fingers, not two, because its drain sits 0.85 V below M2's
 * and two would leave the copy's Vds 47 mV under M1's, reading 2.7 % low

@@ -61,9 +61,16 @@ def run(bench):
         with open(table, newline="") as handle:
             for row in csv.DictReader(handle):
                 values[row["row"], row["where"]] = (row["value"], row["netlist"])
-    # Keep a run that gave no value as a failure, never as a silent gap
+    # Keep the figures each corner printed, and a run that gave no value as a failure, never as a silent gap
+    printed = {}
+    for line in done.stdout.splitlines():
+        head, _, figures = line.partition(": ")
+        words = head.split()
+        if len(words) == 2 and words[0] == bench and words[1] in CORNERS and "=" in figures:
+            printed[words[1]] = figures
     failures = [line for line in done.stdout.splitlines() if "not measured" in line or "Error" in line]
-    return values, failures
+    failures += [f"{corner} printed no figures" for corner in CORNERS if corner not in printed]
+    return values, printed, failures
 
 
 def write(results, bounds, started):
@@ -74,8 +81,9 @@ def write(results, bounds, started):
         "These are the figures of each block's shortest bench at the crossings of the specification's supply, "
         "temperature, transistor and passive ranges that the locked corners leave out, on nominal devices. "
         f"They come from `signoff sim {CONFIGURATION} BENCH --samples 0`, one run a bench over every corner, "
-        f"written by design/crossings.py (`make crossings`), started {started} UTC. The drawn blocks are "
-        "extracted and tank_match, current_replica and the inductors are schematics, as the Netlist column says. "
+        f"written by design/crossings.py (`make crossings`), started {started} UTC. The four drawn blocks "
+        "are extracted, and tank_match, current_replica and the inductors stay schematics, which is why signoff's "
+        "Netlist column reads schematic. A row that runs at fewer corners has no value at the others. "
         "Mismatch is not run here; the rows that hold seeds at a crossing run in CI. A figure outside its limit "
         "is marked missed.",
         "",
@@ -83,9 +91,10 @@ def write(results, bounds, started):
         "|---|---|",
     ]
     lines += [f"| {name} | {text} |" for name, text in CORNERS.items()]
-    for bench, (values, failures) in results.items():
-        lines += ["", f"## {bench} bench ({BENCHES[bench]})", "",
-                  "| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |",
+    for bench, (values, printed, failures) in results.items():
+        lines += ["", f"## {bench} bench ({BENCHES[bench]})", "", "| Crossing | Figures printed |", "|---|---|"]
+        lines += [f"| {corner} | {printed.get(corner, 'none')} |" for corner in CORNERS]
+        lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |",
                   "|---|---|" + "---|" * len(CORNERS) + "---|"]
         names = sorted({name for name, _ in values}, key=list(bounds).index)
         for name in names:

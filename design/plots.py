@@ -1,18 +1,20 @@
 """Datasheet plots."""
 
+import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from typical import ROOT, build_deck, simulate
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from measure.report import MeasureError
-from measure.sparam import determinant, rollett_k
-from measure.wrdata import read_wrdata
+from measure.report import MeasureError  # noqa: E402
+from measure.sparam import determinant, rollett_k  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "sparam_tt.png"
+RUN = ROOT / "build" / "signoff" / "saddlenoise.sim.sparam" / "spec" / "sparam" / "tt"
 
 
 def say(text):
@@ -35,14 +37,14 @@ def plot(table, path):
     left.axvspan(2.400, 2.4835, color="0.85")
     left.set_xlabel("frequency (GHz)")
     left.set_ylabel("dB")
-    left.set_title("S-parameters, tt, schematic")
+    left.set_title("S-parameters, tt, drawn blocks extracted")
     left.grid(True, alpha=0.3)
     left.legend(fontsize=8)
     right.semilogx(frequency, np.minimum(k, 10), label="K (clipped at 10)")
     right.semilogx(frequency, abs(delta), label="|delta|")
     right.axhline(1.0, color="k", linewidth=0.8)
     right.set_xlabel("frequency (GHz)")
-    right.set_title("Rollett stability, tt, schematic")
+    right.set_title("Rollett stability, tt, drawn blocks extracted")
     right.grid(True, alpha=0.3)
     right.legend(fontsize=8)
     figure.tight_layout()
@@ -50,15 +52,16 @@ def plot(table, path):
 
 
 def main():
-    """Run the sparam bench at typical and write the datasheet's plot."""
+    """Run the sparam bench at typical on the drawn blocks, extracted, and write the datasheet's plot."""
+    command = ["signoff", "sim", "signoff/saddlenoise.toml", "sparam", "--corner", "tt"]
+    say(f"plots: {' '.join(command)}")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     try:
-        with tempfile.TemporaryDirectory(prefix="plots_") as name:
-            folder = Path(name)
-            say(f"plots: running the sparam bench at tt in {folder}")
-            simulate(folder, "sparam", build_deck(ROOT / "benches" / "sparam.sp"), ("sparam.dat",))
-            table = read_wrdata(folder / "sparam.dat")
-            say(f"plots: {len(table.scale)} points read")
-            plot(table, OUTPUT)
+        if done.returncode != 0:
+            raise MeasureError(f"signoff sim failed with status {done.returncode}: {done.stdout[-500:]}")
+        table = read_wrdata(RUN / "sparam.dat")
+        say(f"plots: {len(table.scale)} points read")
+        plot(table, OUTPUT)
     except MeasureError as error:
         print(f"Error: {error}", flush=True)
         return 1

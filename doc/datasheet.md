@@ -6,20 +6,24 @@ saddlenoise amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from
 
 | Block | What it holds | Sizes and reason |
 |---|---|---|
-| esd_clamp | pad model, gate-off nfet to vss, gate-off pfet to vdd | 32 fingers of 5 um each, 214 fF with the pad at 2.45 GHz |
-| lna_core | Cdc, Cex, M1, cascode M2 | Cdc 2.9 pF, Cex 170 fF, M1 and M2 130 um as 200 fingers of 0.65 um at L 0.15 |
-| bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 20 kohm, degeneration 2 x R_Ls |
-| tank_match | Ld to vdd, tap C1 and C2 | Ld 8 nH at Q 10, C1 0.55 pF, C2 1.4 pF |
-| detector | weak-inversion source follower behind a 0.34 divider, 500 ohm output filter | 40 um follower at 15 uA, 32 ns with the meter |
+| esd_clamp | 60 um pad on met5, gate-off nfet to vss, gate-off pfet to vdd | 34 fingers of 5 um each, 258 to 301 fF with the pad at 2.45 GHz over the corners, extracted |
+| lna_core | Cdc, Cex, M1, cascode M2 | Cdc 2.9 pF, Cex 297 fF, M1 and M2 150 um as 200 fingers of 0.75 um at L 0.15, in common-centroid rows |
+| bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 15 kohm, degeneration 7.9 ohm in 15 high-resistance poly strips |
+| tank_match | Ld to vdd, tap C1 and C2 with 1 ohm under C2 | Ld 7.25 nH at Q 10, C1 0.55 pF, C2 1.4 pF |
+| detector | weak-inversion source follower behind a 0.46 divider, 500 ohm output filter | 40 um follower at 15 uA, Cc and Cg 207 fF each |
 | current_replica | two of M1's unit fingers over 100 x R_Ls, own cascode, switch to imon, test_en inverter | 38 uA at 1.2 V forced |
 
-Ls (2.45 nH) and Ld are lumped inductor models with a Q of 10, outside the drawn core. Lg (8.6 nH) is an SMT inductor and a 1 nH bond wire, both at a Q of 75. Cp at the pad is the pad and clamp (214 fF), Cdc's bottom plate (45 fF, estimated) and the pad wiring (20 fF, estimated), about 280 fF in all.
+Ls (2.725 nH) and Ld are lumped inductor models with a Q of 10, outside the drawn core. Lg (6.1 nH) is a 5.1 nH E24 SMT inductor and a 1 nH bond wire, both at a Q of 75. Cp at the pad is the pad and clamp (278 fF at tt, extracted), Cdc's bottom plate (extracted with the core) and 20 fF of estimated wiring between the two blocks.
 
 ## Design point
 
-The locus search (`make locus`, results in `design/locus.csv`) holds the core at 3.8 mA for each width of M1, with Cp and Cdc in place, tunes Cex and Ls, and sets Lg to cancel Im[Zin]. With this much pad capacitance no width reaches Re[Zopt] = Re[Zin] = 50 ohm, so the search holds S11 at or below -15 dB at the board side of Lg and takes the Cex and Ls of least NF. The least matched NF among widths that allow a 1:100 replica of two unit fingers is 1.42 dB at 130 um (the locus's own two-port NF, before the tank), with Re[Zopt] at 27.8 ohm. The bare-device NFmin choice is the narrowest width, because the kit's model has no induced gate noise, and the matched amplifier there is 0.12 dB worse.
+The locus search (`make locus`, results in `design/locus.csv`) holds the core at 3.8 mA for each width of M1, with the drawn pad and clamp's Cp and Cdc in place, tunes Cex and Ls, and sets Lg to cancel Im[Zin]. It holds S11 at or below -13 dB at the board side of Lg and takes the Cex and Ls of least NF at each width. Along the locus the NF lies within 0.05 dB from 84 to 150 um, so the search takes the width of most gain among those within 0.1 dB of the least, 150 um, where the locus's own two-port NF is 1.88 dB (schematic, tt, before the tank) and NF minus the matched amplifier's NFmin is 0.53 dB.
+
+Re[Zin] and Re[Zopt] do reach 50 ohm together, but only at about Cex 1.9 pF and Ls 5.3 nH, where Zin is 49.8 - j60.2 ohm and Zopt is 47.6 - j26.2 ohm. A conjugate match would need Im[Zopt] at +60 ohm, so one Lg cannot cancel both, which is why the search holds the power match instead. The map below shows both real parts over Cex and Ls. The bare-device NFmin choice is the narrowest width, because the kit's model has no induced gate noise.
 
 ![NF along the constant-current locus](../design/locus.png)
+
+![Re[Zin] and Re[Zopt] over Cex and Ls](../design/locus_map.png)
 
 ## Normal operation
 

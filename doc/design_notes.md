@@ -116,3 +116,7 @@ The function bench measured the core current drifting 0.34 % over its last 100 n
 ## Magic counts metal inside each MIM
 
 Magic's extraction adds the metal4 over metal3 capacitance across each MIM's area on top of the kit's MIM model, about 4.5 % of the MIM (18 fF on a 14 um square). The top plate shields that metal in silicon, so the extracted Cdc, Cex and divider plates read about 4.5 % high. Nothing was changed for it.
+
+## Replica error over the corners
+
+The replica is written finger by finger, so it takes the kit's per-finger corner shift as the drawn core does. At the crossings (doc/crossings.md, nominal devices) imon reads -3.5 to +2.1 % off core_ma / 100, against the 6 to 10 % that the whole-device replica read at ss and ff. Over 20 mismatch seeds at tt it spreads -29 to +29 % (sigma 15.8 %, `signoff sim signoff/saddlenoise.toml detector --corner tt`), far more than the corners, because two fingers of 0.75 um carry the whole 1:100 ratio. The tester's imon window has to take that spread and still reject a replica at 1:50, and it comes with the tester procedure.
