@@ -22,28 +22,41 @@ The clamp with its pad, the core with Cex and Cdc, the bias mirror and the detec
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The tt and worst-corner columns come from `signoff run signoff/saddlenoise.toml` at this commit, over the corners tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C).
+Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 55fe3cb, which the later commits change only in documents and in the lna_core row's floor. The whole-circuit rows run on the four drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 15.0 dB | 12.7 dB at ss_hot |
-| NF at 2.45 GHz | at most 5.0 dB (stretch 3.0 dB) | 1.85 dB | 2.76 dB at ss_hot |
-| S11 at the board side of Lg, greatest in band | at most -8 dB (stretch -10 dB) | -13.5 dB | -10.8 dB at ss_hot |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 12.6 dB | 10.8 dB at ss_hot |
+| NF at 2.45 GHz | at most 5.0 dB (stretch 3.0 dB) | 2.38 dB | 3.48 dB at ss_hot |
+| S11 at the board side of Lg, greatest in band | at most -8 dB (stretch -10 dB) | -11.9 dB | -10.0 dB at ss_hot_passive_low |
+| S11 with Lg 5 % under or over | at most -8 dB | | -9.4 dB at ss_hot_passive_low, Lg 6.405 nH |
 | Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB at ss_hot |
-| Detector gain error after calibration at tt | at most 2.5 dB | 0.04 dB (20 seeds) | 0.76 dB at ss_cold |
-| IIP3, two-tone at 2.44 and 2.46 GHz | at least -12 dBm | +1.1 dBm | tt only |
+| Detector gain error after calibration at tt | at most 2.5 dB | 0.02 dB (20 seeds) | 1.10 dB at ff_cold_passive_high |
+| IIP3, two-tone at 2.44 and 2.46 GHz | at least -12 dBm | +4.6 dBm | tt only |
 | Supply power, test mode off, iref included | at most 14.4 mW | 10.4 mW | tt only |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 1.37 | 1.16 at ff_cold |
-| abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.995 | 0.995 at ff_cold |
-| Whole-circuit tone gain from a supply ramp | at least 8 dB | 15.1 dB | 13.1 dB at ss_hot |
-| Core current after the supply ramp | 3.61 to 3.99 mA | 3.82 mA | 3.79 to 3.86 mA |
-| Core current over 20 mismatch seeds at tt | 3.61 to 3.99 mA | 3.70 to 3.92 mA | tt only |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.08 | 2.59 at ff_cold |
+| abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 at ss_hot |
+| Whole-circuit tone gain from a supply ramp | at least 8 dB | 12.7 dB | 11.1 dB at ss_hot |
+| Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.72 to 3.94 mA |
+| Bias settling, slowest time constants before the tone window | at least 5 | 9.2 | 6.7 at ff_cold_passive_high |
+| Core current over 20 mismatch seeds at tt | 3.61 to 3.99 mA | 3.59 to 3.95 mA, unmet | tt only |
+| Core current over 20 seeds at both crossings | 3.61 to 3.99 mA | | 3.53 to 4.10 mA, unmet |
+| Replica against core_ma / 100, 20 seeds at tt | -10 to +10 % | -30.0 to +26.6 %, unmet | tt only |
 
-Still open, and listed in `signoff/pending`: the Python model and its agreement row, the tester procedure and its row, the layout with its extracted reruns and its planted fault, the planted replica fault, the crossing runs, and one deck with every drawn block extracted together. No row is yet judged on an extracted layout.
+Each drawn block also passes its own configuration (`signoff run signoff/BLOCK.toml`, DRC, LVS and one row on the extracted block at tt, ss_hot and ff_cold), in the same CI run.
+
+| Block | Row | Limit | tt | ss_hot | ff_cold | Area |
+|---|---|---|---|---|---|---|
+| esd_clamp | pad and clamp Cp at 2.45 GHz | at least 250 fF | 277.6 fF | 300.6 fF | 257.1 fF | 4070 um2 |
+| lna_core | gm from gate to drain at 3.8 mA | at least 16.2 mS | 19.0 mS | 18.4 mS | 19.6 mS | 3824 um2 |
+| bias_mirror | diode gate voltage at 1.9 mA | 0.871 to 0.962 V | 0.916 V | 0.949 V | 0.884 V | 5122 um2 |
+| detector | det_out step for 56 mV at rfout | 2.32 to 3.49 mV | 2.74 mV | 2.58 mV | 3.13 mV | 1426 um2 |
+
+The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it is not signed off. Still open, and listed in `signoff/pending`: the Python model and its agreement row, the tester procedure and its row, the planted replica fault, the clamp's ESD rating, the datasheet's user guide, and three rows that are unmet on the extracted blocks: the core current over mismatch at tt and at the crossings, and the replica's error over mismatch. The kit scales each finger's threshold mismatch and corner shift by that finger's own width, so the drawn mirror and replica spread about twice as far as their schematics did. The attempts are in `doc/design_notes.md`. Every block's crossing figures are in `doc/crossings.md`.
 
 ## Use
 
-You need a machine with ngspice 45, the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11, GNU make, and the project's sign-off tool `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need a machine with ngspice 45, Magic 8.3, the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11, GNU make, and the project's sign-off tool `signoff`, which runs KLayout and Netgen for DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the typical benches and print their figures:
 

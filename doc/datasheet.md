@@ -1,6 +1,6 @@
 # saddlenoise datasheet
 
-saddlenoise amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from a 1.8 V rail shared with the digital baseband. You connect one off-chip inductor Lg between the 50 ohm antenna side and the rfin pad, and take the output at rfout into a 50 ohm on-die load. Every figure here is from the schematic at tt (1.80 V, 27 C) unless it says otherwise, from the run named beside it. No block is drawn yet, so no figure is extracted.
+saddlenoise amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from a 1.8 V rail shared with the digital baseband. You connect one off-chip inductor Lg between the 50 ohm antenna side and the rfin pad, and take the output at rfout into a 50 ohm on-die load. Every figure here is at tt (1.80 V, 27 C) unless it says otherwise, from the run named beside it. The clamp with its pad, the core, the bias mirror and the detector are drawn and simulated extracted together, and tank_match, current_replica and the lumped inductors are schematics.
 
 ## Circuit
 
@@ -29,21 +29,20 @@ Re[Zin] and Re[Zopt] do reach 50 ohm together, but only at about Cex 1.9 pF and 
 
 | Figure | tt | Run |
 |---|---|---|
-| S21, least in band | 15.0 dB | signoff run, sparam bench |
-| NF at 2.45 GHz | 1.85 dB | signoff run, noise bench |
-| S11, greatest in band | -13.5 dB | signoff run, sparam bench |
-| Rollett K, least over 0.1 to 10 GHz | 1.37 | signoff run, sparam bench |
-| IIP3 | +1.1 dBm, IM3 slope 3.3 | signoff sim twotone at tt |
-| Tone gain after a supply ramp | 15.1 dB | signoff run, function bench |
-| Core current | 3.82 mA | signoff run, function bench |
-| Supply power, iref included | 10.4 mW | signoff run, function bench |
-| Supply to output, 1 to 100 MHz | -34.6 dB at 100 MHz | signoff run, supply bench |
-| Aggressor spur at rfout | -69.8 dBm at 416 MHz, -103 dBm in band | signoff sim supply at tt |
+| S21, least in band | 12.6 dB | signoff run in CI, sparam bench |
+| NF at 2.45 GHz | 2.38 dB | signoff run in CI, noise bench |
+| S11, greatest in band | -11.9 dB | signoff run in CI, sparam bench |
+| Rollett K, least over 0.1 to 10 GHz | 3.08 | signoff run in CI, sparam bench |
+| IIP3 | +4.6 dBm | signoff run in CI, twotone bench |
+| Tone gain after a supply ramp | 12.7 dB | signoff run in CI, function bench |
+| Core current | 3.81 mA | signoff run in CI, function bench |
+| Supply power, iref included | 10.4 mW | signoff run in CI, function bench |
+| Supply to output, 1 to 100 MHz | -34.6 dB | signoff run in CI, supply bench |
 
 ![S-parameters and stability at tt](sparam_tt.png)
 
-K has its least value near 420 MHz, where the supply bond wire resonates with the on-die decoupling. The baseband's 32 MHz clock puts its 13th harmonic there, which sets the spur.
+K has its least value near 420 MHz, where the supply bond wire resonates with the on-die decoupling. The 1 ohm under C2 keeps K above 1 up to 10 GHz, where C2 shorts rfout.
 
 ## Test mode
 
-Raise test_en to enable the detector and the replica. Force 1.2 V on imon and read about 38 uA into the pin. Read det_out with a DC meter with the -30 dBm tone off and then on. The step is about 1.5 mV at tt. The gain read is 10 log10(step / 1 V) + 13.44 dB + 30 dB, where 13.44 dB is the constant that `make calibrate` made at tt. Over 20 mismatch seeds at tt the reading is within 0.04 dB of S21, and at the other corners within 0.8 dB (signoff run, detector bench). The replica reads about 10 % low at ss_cold and 10 % high at ff_cold, because the kit's threshold corner grows as a device shrinks. With test_en low, det_out is held at vss and both parts draw no current.
+Raise test_en to enable the detector and the replica. Force 1.2 V on imon and read about 38 uA into the pin. Read det_out with a DC meter with the -30 dBm tone off and then on. The step is about 1.55 mV at tt. The gain read is 10 log10(step / 1 V) + 10.82 dB + 30 dB, where 10.82 dB is the constant that `make calibrate` made at tt on the extracted blocks. Over 20 mismatch seeds at tt the reading is within 0.03 dB of S21, and at the other corners and crossings within 1.1 dB (signoff run in CI, detector bench). On nominal devices the replica reads within -2.2 to +1.0 % of core_ma / 100 at the corners, but over mismatch it spreads -30 to +27 % (see the design notes). With test_en low, det_out is held at vss and both parts draw no current.

@@ -119,4 +119,4 @@ Magic's extraction adds the metal4 over metal3 capacitance across each MIM's are
 
 ## Replica error over the corners
 
-The replica is written finger by finger, so it takes the kit's per-finger corner shift as the drawn core does. At the crossings (doc/crossings.md, nominal devices) imon reads -3.5 to +2.1 % off core_ma / 100, against the 6 to 10 % that the whole-device replica read at ss and ff. Over 20 mismatch seeds at tt it spreads -29 to +29 % (sigma 15.8 %, `signoff sim signoff/saddlenoise.toml detector --corner tt`), far more than the corners, because two fingers of 0.75 um carry the whole 1:100 ratio. The tester's imon window has to take that spread and still reject a replica at 1:50, and it comes with the tester procedure.
+The replica is written finger by finger, so it takes the kit's per-finger corner shift as the drawn core does. On nominal devices imon reads -2.2 to +1.0 % off core_ma / 100 at the locked corners (the CI run's detector bench, `signoff run signoff/saddlenoise.toml`) and -3.5 to +2.1 % at the crossings (doc/crossings.md), against the 6 to 10 % that the whole-device replica read at ss and ff. Over 20 mismatch seeds at tt it spreads -30.0 to +26.6 % (sigma 15.5 %, the same run), far more than the corners, because two fingers of 0.75 um carry the whole 1:100 ratio. The tester's imon window has to take that spread and still reject a replica at 1:50, and it comes with the tester procedure. The replica_error row (-10 to +10 %) stays unmet and listed.
