@@ -1,16 +1,4 @@
-# bias_mirror layout
-#
-# Run by `make build/layout/bias_mirror.gds` from build/layout, which writes bias_mirror.gds there.
-#
-# The diode Mb and its cascode Mbc are rows of M1's unit finger (0.65 x 0.15 um) in a stack at
-# the lower left, the cascode's two rows of 70 fingers above the diode's two rows of 50, each
-# row with a shorted dummy finger at each end and its own guard ring. In every row the odd
-# diffusions and the two ends are the source and the even ones the drain. The gates leave on
-# the left, the drains, sources and ring ties on the right, where four met3 buses stand. The
-# fifteen degeneration strips lie side by side in one row under the whole block, and the three
-# poly resistors lie flat right of the buses, the divider's two alike and side by side. The
-# three 30 um MIMs stand in a row above a routing channel that carries iref and cascode on
-# met4 and vss on met2.
+# Bias mirror layout
 
 load bias_mirror -force
 puts "bias_mirror: drawing"

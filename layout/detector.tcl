@@ -1,15 +1,4 @@
-# detector layout
-#
-# Run by `make build/layout/detector.gds` from build/layout, which writes detector.gds there.
-#
-# The three MIMs stand in a row on top, Cc turned over so that the two gate plates face each
-# other across a short met4 bridge, then Cg and the hold capacitor. The follower sits under
-# that bridge, so that the gate node is the bridge, one via stack, the follower's two gate
-# bars and the short column down to Rbias's head. The devices stand in one row under the
-# MIMs, from the left the drain switch, the follower, the output filter lying flat, the
-# output clear, the sink and its switch. Rbias lies flat under the whole row, from its gate
-# head under the follower to its iref head under the sink. Met2 carries drain, source,
-# det_out, vss and enable_bar along the row.
+# Detector layout
 
 load detector -force
 puts "detector: drawing"
