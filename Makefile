@@ -7,7 +7,7 @@ PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit layout signoff locus crossings calibrate aggressor plots pictures clean
+.PHONY: all install typical test unit layout signoff locus crossings calibrate windows model replica aggressor plots pictures clean
 
 all: typical
 
@@ -54,6 +54,24 @@ crossings: layout
 
 calibrate:
 	$(PYTHON) design/calibrate.py
+
+# Derive the tester's windows from a whole sign-off run and the crossing runs of the same tree
+WINDOW_COMMIT ?= $(shell git rev-parse --short HEAD)
+WINDOW_DATE ?= $(shell date -u +%F)
+WINDOW_RUNS ?= --run build/signoff/saddlenoise/spec $(WINDOW_COMMIT) $(WINDOW_DATE) \
+	--run build/signoff/crossings.sim.detector/spec $(WINDOW_COMMIT) $(WINDOW_DATE) \
+	--run build/signoff/crossings.sim.sparam/spec $(WINDOW_COMMIT) $(WINDOW_DATE)
+
+windows:
+	$(PYTHON) tester/derive.py $(WINDOW_RUNS)
+
+# Build the model at every corner, with its Touchstone files and band records, into build/model/
+model: layout
+	MODEL_RECORDS=$(CURDIR)/build/model signoff sim $(CONFIG) model --samples 0
+	$(PYTHON) -m model.summary build/model
+
+replica:
+	$(PYTHON) design/current_replica.py
 
 aggressor:
 	$(PYTHON) design/aggressor.py

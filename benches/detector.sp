@@ -67,5 +67,6 @@ echo "on_end 350e-9" >> detector.txt
 echo "pin_dbm -30" >> detector.txt
 echo "s21_db $s21_value" >> detector.txt
 echo "calibration_db $&calibration_db" >> detector.txt
+echo "replica_ua $&replica_ua" >> detector.txt
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.detector import KEYS, SETTINGS_FILE, calibration_db, figures  # noqa: E402
+from measure.detector import KEYS, SETTINGS_FILE, calibration_db, tone_means  # noqa: E402
 from measure.report import MeasureError  # noqa: E402
 from measure.settings import read_settings  # noqa: E402
 
@@ -53,8 +53,9 @@ def calibrate():
     if found is None:
         raise MeasureError("signoff sim did not say which netlist it simulated")
     say("calibrate: reading the detector step and S21")
-    step = figures(RUN)["det_step_mv"] * 1e-3
     settings = read_settings(RUN / SETTINGS_FILE, KEYS)
+    off, on = tone_means(RUN, settings)
+    step = on - off
     value = calibration_db(step, settings["s21_db"], settings["pin_dbm"])
     say(f"calibrate: step {step * 1e3:.4f} mV, S21 {settings['s21_db']:.4f} dB, input {settings['pin_dbm']:g} dBm")
     schematic = found.group(1)

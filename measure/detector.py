@@ -1,14 +1,18 @@
 """Detector gain reading."""
 
+import math
+import os
+
 import numpy as np
 
 from measure.report import MeasureError, say
 from measure.settings import read_settings
-from measure.wrdata import read_wrdata
+from measure.wrdata import NUMBER, read_wrdata
 
 DATA_FILE = "detector.dat"
 SETTINGS_FILE = "detector.txt"
-KEYS = ("off_start", "off_end", "on_start", "on_end", "pin_dbm", "s21_db", "calibration_db")
+TONE_KEYS = ("off_start", "off_end", "on_start", "on_end", "pin_dbm", "s21_db", "calibration_db")
+KEYS = TONE_KEYS + ("replica_ua",)
 SIGNAL = "v(det_out)"
 MINIMUM_FIFTH_SAMPLES = 5
 SETTLED_FRACTION = 0.1
@@ -55,9 +59,8 @@ def check_window(time, start, end, label):
             raise MeasureError(f"a fifth of the {label} window holds {count} samples, fewer than {MINIMUM_FIFTH_SAMPLES}")
 
 
-def figures(directory):
-    """Return the detector figures from detector.dat and detector.txt in directory."""
-    settings = read_settings(directory / SETTINGS_FILE, KEYS)
+def tone_means(directory, settings):
+    """Return the tone-off and tone-on means of det_out from detector.dat, refusing a step that is not positive or not settled."""
     table = read_wrdata(directory / DATA_FILE)
     table.require_scale("time")
     time, signal = table.scale, table.real(SIGNAL)
@@ -78,9 +81,48 @@ def figures(directory):
     for label in ("off", "on"):
         if drift[label] > SETTLED_FRACTION * step:
             raise MeasureError(f"the detector is not settled, drifting {drift[label] * 1e3:.4g} mV in the {label} window, over a tenth of the {step * 1e3:.4g} mV step")
+    return mean["off"], mean["on"]
+
+
+def handler_temperature():
+    """Return the test temperature in C from SIGNOFF_TEMP, which signoff sets for a post script."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    # Refuse a missing or garbled temperature, because a default would judge the part at the wrong temperature
+    if text is None or not text.strip():
+        raise MeasureError("SIGNOFF_TEMP is not set, so the tester has no test temperature")
+    if NUMBER.fullmatch(text.strip()) is None or not math.isfinite(float(text)):
+        raise MeasureError(f"SIGNOFF_TEMP holds {text!r}, which is not a temperature in C")
+    return float(text)
+
+
+def tester_figures(off, on, replica_ua):
+    """Return tester_pass and tester_gain_db from the procedure run on the simulated readings."""
+    # Import the procedure here, because it reads the gain with this module's gain_read_db
+    from tester import procedure
+
+    temperature = handler_temperature()
+    try:
+        windows = procedure.load_windows()
+        calibration = procedure.read_calibration()
+        verdict = procedure.judge(off, on, replica_ua, temperature, windows, calibration)
+    except procedure.TesterError as error:
+        raise MeasureError(f"the tester procedure refused the readings: {error}") from None
+    for line in procedure.describe(verdict, windows):
+        say(f"tester: {line}")
+    return {"tester_pass": 1 if verdict.passed else 0, "tester_gain_db": float(verdict.corrected_db)}
+
+
+def figures(directory):
+    """Return the detector figures from detector.dat and detector.txt in directory."""
+    settings = read_settings(directory / SETTINGS_FILE, KEYS)
+    off, on = tone_means(directory, settings)
+    step = on - off
     gain = gain_read_db(step, settings["calibration_db"], settings["pin_dbm"])
-    return {
+    found = {
         "det_step_mv": float(step * 1e3),
         "gain_read_db": float(gain),
         "gain_error_db": float(abs(gain - settings["s21_db"])),
     }
+    # Judge the simulated part as the production tester would
+    found.update(tester_figures(off, on, settings["replica_ua"]))
+    return found

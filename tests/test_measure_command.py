@@ -126,9 +126,9 @@ def test_detector_missing_signal(tmp_path):
     print("measuring a detector file that holds another node")
     time = np.linspace(0, 1e-6, 1001)
     write_wrdata(tmp_path / "detector.dat", "time", time, [("v(rfout)", np.zeros(1001))])
-    settings = {"off_start": 1e-7, "off_end": 4e-7, "on_start": 6e-7, "on_end": 9e-7, "pin_dbm": -30, "s21_db": 14, "calibration_db": 15}
+    settings = {"off_start": 1e-7, "off_end": 4e-7, "on_start": 6e-7, "on_end": 9e-7, "pin_dbm": -30, "s21_db": 14, "calibration_db": 15, "replica_ua": 38}
     write_settings(tmp_path / "detector.txt", settings)
-    assert_refused(run_measure("detector", tmp_path), "no column v(det_out)")
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP="27"), "no column v(det_out)")
 
 
 def test_no_run_folder():

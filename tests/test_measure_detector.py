@@ -6,6 +6,7 @@ import pytest
 from measure.detector import calibration_db, gain_read_db
 from measure.report import MeasureError
 from test_measure_files import assert_refused, figures_of, run_measure, write_settings, write_wrdata
+from tester import procedure
 
 NS = 1e-9
 SETTINGS = {
@@ -16,7 +17,9 @@ SETTINGS = {
     "pin_dbm": "-30",
     "s21_db": "14.2",
     "calibration_db": "15",
+    "replica_ua": "38",
 }
+TEMPERATURE = "27"
 
 
 def uneven_time():
@@ -56,35 +59,81 @@ def test_calibration_arithmetic():
 def test_settled_detector(tmp_path):
     print("measuring a settled 1 mV detector step")
     write_detector(tmp_path, detector_record())
-    found = figures_of(run_measure("detector", tmp_path))
+    found = figures_of(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE))
     assert found["det_step_mv"] == pytest.approx(1.0, abs=1e-4)
     assert found["gain_read_db"] == pytest.approx(15.0, abs=1e-3)
     assert found["gain_error_db"] == pytest.approx(0.8, abs=1e-3)
+    # Read the gain as the tester does, with the committed constant and the fit at 27 C
+    windows = procedure.load_windows()
+    expected = gain_read_db(0.001, procedure.read_calibration(), -30.0) - windows.error_db(27.0)
+    assert found["tester_pass"] == 1
+    assert found["tester_gain_db"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("replica, passed", [("38", 1), ("76", 0), ("19", 0)])
+def test_tester_judges_replica(tmp_path, replica, passed):
+    print(f"judging a settled 1 mV step with the replica at {replica} uA")
+    write_detector(tmp_path, detector_record(), dict(SETTINGS, replica_ua=replica))
+    found = figures_of(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE))
+    assert found["tester_pass"] == passed
+    assert found["det_step_mv"] == pytest.approx(1.0, abs=1e-4)
+    assert found["gain_read_db"] == pytest.approx(15.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("temperature", ["-40", "85"])
+def test_tester_takes_temperature(tmp_path, temperature):
+    print(f"judging a settled 1 mV step at {temperature} C")
+    write_detector(tmp_path, detector_record())
+    found = figures_of(run_measure("detector", tmp_path, SIGNOFF_TEMP=temperature))
+    expected = gain_read_db(0.001, procedure.read_calibration(), -30.0) - procedure.load_windows().error_db(float(temperature))
+    assert found["tester_gain_db"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "environment, reason",
+    [({}, "SIGNOFF_TEMP is not set"), ({"SIGNOFF_TEMP": "warm"}, "not a temperature"), ({"SIGNOFF_TEMP": "nan"}, "not a temperature"),
+     ({"SIGNOFF_TEMP": "125"}, "outside -40 to 85 C")],
+)
+def test_tester_needs_temperature(tmp_path, environment, reason):
+    print(f"measuring a settled step with {environment or 'no SIGNOFF_TEMP'}")
+    write_detector(tmp_path, detector_record())
+    assert_refused(run_measure("detector", tmp_path, **environment), reason)
+
+
+@pytest.mark.parametrize(
+    "settings, reason",
+    [(dict(SETTINGS, replica_ua="-38"), "not positive"), (dict(SETTINGS, replica_ua="0"), "not positive"),
+     ({key: value for key, value in SETTINGS.items() if key != "replica_ua"}, "lacks replica_ua")],
+)
+def test_tester_refuses_replica(tmp_path, settings, reason):
+    print(f"measuring a settled step with replica_ua {settings.get('replica_ua', 'missing')}")
+    write_detector(tmp_path, detector_record(), settings)
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE), reason)
 
 
 def test_drifting_detector(tmp_path):
     print("measuring a detector that settles with a 300 ns time constant")
     write_detector(tmp_path, detector_record(settle=300 * NS))
-    assert_refused(run_measure("detector", tmp_path), "not settled")
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE), "not settled")
 
 
 def test_drift_just_under_a_tenth(tmp_path):
     print("measuring a 0.1 mV ramp in the on window, drift 0.08 mV of a 1.05 mV step")
     write_detector(tmp_path, detector_record(on_ramp=0.0001))
-    found = figures_of(run_measure("detector", tmp_path))
+    found = figures_of(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE))
     assert found["det_step_mv"] == pytest.approx(1.05, abs=1e-4)
 
 
 def test_drift_just_over_a_tenth(tmp_path):
     print("measuring a 0.15 mV ramp in the on window, drift 0.12 mV of a 1.075 mV step")
     write_detector(tmp_path, detector_record(on_ramp=0.00015))
-    assert_refused(run_measure("detector", tmp_path), "drifting 0.12 mV in the on window")
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE), "drifting 0.12 mV in the on window")
 
 
 def test_drift_in_off_window(tmp_path):
     print("measuring a falling 0.15 mV ramp in the off window")
     write_detector(tmp_path, detector_record(off_ramp=-0.00015))
-    assert_refused(run_measure("detector", tmp_path), "drifting 0.12 mV in the off window")
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE), "drifting 0.12 mV in the off window")
 
 
 def test_swapped_windows(tmp_path):
@@ -92,17 +141,17 @@ def test_swapped_windows(tmp_path):
     swapped = dict(SETTINGS, off_start=SETTINGS["on_start"], off_end=SETTINGS["on_end"])
     swapped.update(on_start=SETTINGS["off_start"], on_end=SETTINGS["off_end"])
     write_detector(tmp_path, detector_record(), swapped)
-    assert_refused(run_measure("detector", tmp_path), "not positive")
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE), "not positive")
 
 
 def test_window_outside_record(tmp_path):
     print("measuring with the on window running past the record")
     write_detector(tmp_path, detector_record(), dict(SETTINGS, on_end="1.2e-06"))
-    assert_refused(run_measure("detector", tmp_path), "not inside the record")
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE), "not inside the record")
 
 
 def test_too_few_samples(tmp_path):
     print("measuring a record with 20 ns steps")
     time = np.linspace(0, 1000 * NS, 51)
     write_detector(tmp_path, (time, np.where(time < 500 * NS, 0.300, 0.301)))
-    assert_refused(run_measure("detector", tmp_path), "fewer than 5")
+    assert_refused(run_measure("detector", tmp_path, SIGNOFF_TEMP=TEMPERATURE), "fewer than 5")

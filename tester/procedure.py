@@ -1,0 +1,275 @@
+"""Tester pass and fail."""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from measure import detector
+from measure.wrdata import NUMBER
+
+ROOT = Path(__file__).resolve().parent.parent
+WINDOWS_FILE = ROOT / "tester" / "windows.toml"
+CALIBRATION_FILE = ROOT / "benches" / "detector_calibration.spice"
+CALIBRATION = re.compile(r"^\.param\s+calibration_db\s*=\s*(\S+)\s*$", re.MULTILINE)
+PIN_DBM = -30.0
+GENERATOR = "tester/derive.py"
+END_LINE = "# end of the windows written by tester/derive.py"
+# The bench file prints the constant to four decimals
+CALIBRATION_TOLERANCE = 5e-5
+# Parts of the windows must add up to the printed threshold and edges
+SUM_TOLERANCE = 1e-9
+SECTIONS = {
+    "reading": {"calibration_db", "pin_dbm"},
+    "temperature": {"form", "coefficients_db", "low_c", "high_c"},
+    "gain": {"limit_db", "remaining_error_db", "remaining_error_run", "slope_db", "slope_run", "threshold_db"},
+    "imon": {"nominal_ua", "margin_ua", "spread_low_ua", "spread_high_ua", "low_ua", "high_ua"},
+}
+FORMS = {"constant": 1, "linear": 2, "quadratic": 3}
+
+
+class TesterError(Exception):
+    """A reading or a file that the tester cannot judge a part by."""
+
+
+class InputError(TesterError):
+    """A missing, garbled or impossible reading."""
+
+
+class WindowsError(TesterError):
+    """A windows or calibration file that cannot be trusted."""
+
+
+@dataclass
+class Windows:
+    """The tester's windows, as tester/derive.py wrote them."""
+
+    calibration_db: float
+    form: str
+    coefficients_db: tuple
+    low_c: float
+    high_c: float
+    limit_db: float
+    remaining_error_db: float
+    remaining_error_run: str
+    slope_db: float
+    slope_run: str
+    threshold_db: float
+    nominal_ua: float
+    margin_ua: float
+    spread_low_ua: float
+    spread_high_ua: float
+    imon_low_ua: float
+    imon_high_ua: float
+
+    def error_db(self, temperature):
+        """Return the reading error the fit expects at temperature, constant coefficient first."""
+        return float(sum(coefficient * temperature**power for power, coefficient in enumerate(self.coefficients_db)))
+
+
+@dataclass
+class Verdict:
+    """One part's readings, its corrected gain and the reasons it fails, none for a pass."""
+
+    off_v: float
+    on_v: float
+    imon_ua: float
+    temperature_c: float
+    calibration_db: float
+    reading_db: float
+    correction_db: float
+    corrected_db: float
+    reasons: list
+
+    @property
+    def passed(self):
+        """Return whether every window holds."""
+        return not self.reasons
+
+
+def is_number(value):
+    """Return whether value is an int or float, not a bool."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def window_number(table, section, key, path):
+    """Return one finite number of the windows file."""
+    value = table[section][key]
+    if not is_number(value) or not math.isfinite(value):
+        raise WindowsError(f"{path.name} gives [{section}] {key} as {value!r}, not a finite number")
+    return float(value)
+
+
+def check_sections(table, path):
+    """Refuse a missing, unknown or extra section or key."""
+    if set(table) != set(SECTIONS):
+        missing = sorted(set(SECTIONS) - set(table))
+        extra = sorted(set(table) - set(SECTIONS))
+        raise WindowsError(f"{path.name} lacks sections {missing} or has unknown ones {extra}")
+    for section, keys in SECTIONS.items():
+        if not isinstance(table[section], dict):
+            raise WindowsError(f"{path.name} gives {section} as a value, not a section")
+        missing = sorted(keys - set(table[section]))
+        extra = sorted(set(table[section]) - keys)
+        if missing or extra:
+            raise WindowsError(f"{path.name} [{section}] lacks {missing} or has unknown keys {extra}")
+
+
+def check_windows(windows, path):
+    """Refuse windows whose parts disagree or that would pass a replica at twice or half its ratio."""
+    # Check sums against parts
+    threshold = windows.limit_db + windows.remaining_error_db + windows.slope_db
+    if abs(threshold - windows.threshold_db) > SUM_TOLERANCE:
+        raise WindowsError(f"{path.name} gives a threshold of {windows.threshold_db} dB, not its parts' sum {threshold} dB")
+    if abs(windows.spread_low_ua - windows.margin_ua - windows.imon_low_ua) > SUM_TOLERANCE:
+        raise WindowsError(f"{path.name} gives an imon low edge of {windows.imon_low_ua} uA, not the spread's low end less the margin")
+    if abs(windows.spread_high_ua + windows.margin_ua - windows.imon_high_ua) > SUM_TOLERANCE:
+        raise WindowsError(f"{path.name} gives an imon high edge of {windows.imon_high_ua} uA, not the spread's high end plus the margin")
+    if windows.remaining_error_db < 0 or windows.slope_db < 0 or windows.margin_ua < 0:
+        raise WindowsError(f"{path.name} gives a negative remaining error, slope or margin")
+    if not windows.low_c < windows.high_c:
+        raise WindowsError(f"{path.name} fits the temperature from {windows.low_c} C to {windows.high_c} C, an empty range")
+    if not 0 < windows.imon_low_ua < windows.imon_high_ua:
+        raise WindowsError(f"{path.name} gives an imon window of {windows.imon_low_ua} to {windows.imon_high_ua} uA")
+    # Reject replicas at 1:50, 1:200
+    for factor in (0.5, 2.0):
+        current = factor * windows.nominal_ua
+        if windows.imon_low_ua <= current <= windows.imon_high_ua:
+            raise WindowsError(f"{path.name} would pass a replica at {factor:g} times its ratio, {current:g} uA")
+
+
+def load_windows(path=None):
+    """Read the windows file, refusing one that is missing, cut off, garbled or inconsistent."""
+    path = Path(path or WINDOWS_FILE)
+    if not path.is_file():
+        raise WindowsError(f"{path} is missing, make it with make windows")
+    text = path.read_text(encoding="utf-8", errors="replace")
+    # Refuse foreign or cut files
+    if GENERATOR not in text.split("\n", 1)[0]:
+        raise WindowsError(f"{path.name} does not begin by naming {GENERATOR}, so it was not generated")
+    if not text.endswith(END_LINE + "\n"):
+        raise WindowsError(f"{path.name} does not end with its end line, so it is cut off")
+    # Parse and check sections
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise WindowsError(f"{path.name} is garbled ({error})") from None
+    check_sections(table, path)
+    # Read the temperature fit
+    form = table["temperature"]["form"]
+    coefficients = table["temperature"]["coefficients_db"]
+    if form not in FORMS:
+        raise WindowsError(f"{path.name} names the fit form {form!r}, not one of {', '.join(FORMS)}")
+    if not isinstance(coefficients, list) or len(coefficients) != FORMS[form]:
+        raise WindowsError(f"{path.name} gives a {form} fit {coefficients!r}, not {FORMS[form]} coefficients")
+    if not all(is_number(value) and math.isfinite(value) for value in coefficients):
+        raise WindowsError(f"{path.name} gives fit coefficients {coefficients!r} that are not all finite numbers")
+    for section, key in (("gain", "remaining_error_run"), ("gain", "slope_run")):
+        if not isinstance(table[section][key], str) or not table[section][key]:
+            raise WindowsError(f"{path.name} gives [{section}] {key} as {table[section][key]!r}, not a run name")
+    # Check the tone power
+    if window_number(table, "reading", "pin_dbm", path) != PIN_DBM:
+        raise WindowsError(f"{path.name} was derived at {table['reading']['pin_dbm']} dBm, not the tester's {PIN_DBM:g} dBm")
+    # Gather the windows
+    windows = Windows(
+        calibration_db=window_number(table, "reading", "calibration_db", path),
+        form=form,
+        coefficients_db=tuple(float(value) for value in coefficients),
+        low_c=window_number(table, "temperature", "low_c", path),
+        high_c=window_number(table, "temperature", "high_c", path),
+        limit_db=window_number(table, "gain", "limit_db", path),
+        remaining_error_db=window_number(table, "gain", "remaining_error_db", path),
+        remaining_error_run=table["gain"]["remaining_error_run"],
+        slope_db=window_number(table, "gain", "slope_db", path),
+        slope_run=table["gain"]["slope_run"],
+        threshold_db=window_number(table, "gain", "threshold_db", path),
+        nominal_ua=window_number(table, "imon", "nominal_ua", path),
+        margin_ua=window_number(table, "imon", "margin_ua", path),
+        spread_low_ua=window_number(table, "imon", "spread_low_ua", path),
+        spread_high_ua=window_number(table, "imon", "spread_high_ua", path),
+        imon_low_ua=window_number(table, "imon", "low_ua", path),
+        imon_high_ua=window_number(table, "imon", "high_ua", path),
+    )
+    check_windows(windows, path)
+    return windows
+
+
+def read_calibration(path=None):
+    """Return calibration_db from its one .param line in the bench's calibration file."""
+    path = Path(path or CALIBRATION_FILE)
+    if not path.is_file():
+        raise WindowsError(f"{path} is missing, so the tester has no calibration")
+    # Take exactly one constant
+    found = CALIBRATION.findall(path.read_text(encoding="utf-8", errors="replace"))
+    if len(found) != 1:
+        raise WindowsError(f"{path.name} holds {len(found)} lines of .param calibration_db where one was expected")
+    if NUMBER.fullmatch(found[0]) is None or not math.isfinite(float(found[0])):
+        raise WindowsError(f"{path.name} gives calibration_db as {found[0]!r}, not a number")
+    return float(found[0])
+
+
+def reading(value, name, unit):
+    """Return one reading as a float, refusing one that is missing, garbled or not finite."""
+    # Refuse a missing reading
+    if value is None:
+        raise InputError(f"the {name} reading is missing")
+    # Take text only in plain decimal form, so that nan, inf and stray characters are refused.
+    if isinstance(value, str):
+        if NUMBER.fullmatch(value.strip()) is None:
+            raise InputError(f"the {name} reading {value!r} is not a number in {unit}")
+        value = float(value)
+    if not is_number(value) or not math.isfinite(value):
+        raise InputError(f"the {name} reading {value!r} is not a finite number in {unit}")
+    return float(value)
+
+
+def judge(off_v, on_v, imon_ua, temperature_c, windows, calibration_db):
+    """Return the verdict on one part from its detector readings, replica current and test temperature."""
+    # Check each reading
+    off_v = reading(off_v, "tone-off det_out", "V")
+    on_v = reading(on_v, "tone-on det_out", "V")
+    imon_ua = reading(imon_ua, "imon", "uA")
+    temperature_c = reading(temperature_c, "temperature", "C")
+    # Refuse impossible readings
+    step = on_v - off_v
+    if not step > 0:
+        raise InputError(f"the detector step is {step * 1e3:.6g} mV, not positive (tone on must read above tone off)")
+    if not imon_ua > 0:
+        raise InputError(f"the imon reading is {imon_ua:.6g} uA, not positive (the replica sinks current into imon)")
+    if not windows.low_c <= temperature_c <= windows.high_c:
+        raise InputError(f"the test temperature {temperature_c:g} C lies outside {windows.low_c:g} to {windows.high_c:g} C, where the windows were fit")
+    # Correct the gain reading
+    gain = float(detector.gain_read_db(step, calibration_db, PIN_DBM))
+    correction = windows.error_db(temperature_c)
+    corrected = gain - correction
+    # Collect each failed window
+    reasons = []
+    if abs(calibration_db - windows.calibration_db) > CALIBRATION_TOLERANCE:
+        reasons.append(f"the calibration is {calibration_db:.4f} dB but the windows were derived at {windows.calibration_db:.4f} dB, run make windows")
+    if corrected < windows.threshold_db:
+        reasons.append(f"the corrected gain {corrected:.4f} dB is under the {windows.threshold_db:.4f} dB threshold")
+    if imon_ua < windows.imon_low_ua:
+        reasons.append(f"imon {imon_ua:.4g} uA is under the window's {windows.imon_low_ua:.4g} uA")
+    if imon_ua > windows.imon_high_ua:
+        reasons.append(f"imon {imon_ua:.4g} uA is over the window's {windows.imon_high_ua:.4g} uA")
+    return Verdict(off_v, on_v, imon_ua, temperature_c, calibration_db, gain, correction, corrected, reasons)
+
+
+def describe(verdict, windows):
+    """Return the lines that report a verdict, its readings and each window."""
+    # List readings, then windows
+    lines = [
+        f"detector step {(verdict.on_v - verdict.off_v) * 1e3:.6g} mV (off {verdict.off_v:.6g} V, on {verdict.on_v:.6g} V)",
+        f"gain reading {verdict.reading_db:.4f} dB with calibration {verdict.calibration_db:.4f} dB at {PIN_DBM:g} dBm",
+        f"temperature {verdict.temperature_c:g} C, {windows.form} fit expects a reading error of {verdict.correction_db:+.4f} dB",
+        f"corrected gain {verdict.corrected_db:.4f} dB",
+        f"gain window at least {windows.threshold_db:.4f} dB, the {windows.limit_db:g} dB limit, {windows.remaining_error_db:.4f} dB remaining error and {windows.slope_db:.4f} dB in-band slope",
+        f"imon {verdict.imon_ua:.6g} uA, window {windows.imon_low_ua:.4f} to {windows.imon_high_ua:.4f} uA",
+    ]
+    # End with the verdict
+    if verdict.passed:
+        lines.append("PASS")
+    else:
+        lines += [f"FAIL because {reason}" for reason in verdict.reasons]
+    return lines

@@ -78,7 +78,33 @@ Build the drawn blocks' GDS into build/layout/ (CI does this from source, and no
 make layout
 ```
 
-Other targets regenerate committed design data from their generators: `make locus` (design/locus.csv, design/locus.png and design/locus_map.png), `make calibrate` (benches/detector_calibration.spice, from the detector bench on the extracted blocks at tt), `make crossings` (doc/crossings.md, outside CI), `make pictures` (doc/layout_*.png, with the klayout module of `$PYTHON_EXE`), `make aggressor` (benches/aggressor.spice) and `make plots` (doc/sparam_tt.png). Rerun `make calibrate` after any change to the LNA or the detector.
+Build the model at every corner, with a Touchstone file and noise parameters for each corner and the records too long for CI (IIP3 and P1dB across the band, each with its IM3 slope), into build/model/:
+
+```
+make model
+```
+
+Judge a part on the production tester from its three readings and the test temperature (the datasheet gives the steps):
+
+```
+python3 -m tester --off 0.309127 --on 0.310686 --imon-ua 38.39 --temp 27
+```
+
+Other targets regenerate committed design data from their generators:
+
+| Target | Writes | From |
+|---|---|---|
+| `make locus` | design/locus.csv, design/locus.png, design/locus_map.png | the locus search |
+| `make calibrate` | benches/detector_calibration.spice | the detector bench at tt, drawn blocks extracted |
+| `make windows` | tester/windows.toml | a whole `signoff run` and `make crossings` of the same tree |
+| `make replica` | cells/current_replica.spice | design/current_replica.py |
+| `make crossings` | doc/crossings.md | each block's shortest bench at six crossings, outside CI |
+| `make plots` | doc/sparam_corners.png, doc/detector_reading.png | the sparam and detector benches at every corner |
+| `make model` | doc/nf_band.png | the model at every corner |
+| `make pictures` | doc/layout_*.png | the GDS, with the klayout module of `$PYTHON_EXE` |
+| `make aggressor` | benches/aggressor.spice | a seeded pattern for the supply bench |
+
+Rerun `make calibrate` and then `make windows` after any change to the LNA, the detector or the replica.
 
 ## Ports
 
@@ -101,7 +127,9 @@ Other targets regenerate committed design data from their generators: `make locu
 | layout/ | one Magic Tcl script a drawn block |
 | benches/ | ngspice decks, one a bench, and the board and package model |
 | measure/ | the measurement code the benches call (`python3 -m measure BENCH`) |
-| design/ | the locus search, the calibration, the crossing runs, the aggressor pattern and the plots |
+| model/ | the amplifier model in numpy and scikit-rf, its block decks and its records (`python3 -m model`) |
+| tester/ | the production tester procedure, its windows and their generator (`python3 -m tester`) |
+| design/ | the locus search, the calibration, the crossing runs, the replica's netlist, the aggressor pattern and the plots |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
-| tests/ | pytest checks of the measurement code, their inputs and the planted faults |
+| tests/ | pytest checks of the measurement code, the model, the tester and the generators, their inputs and the planted faults |
 | doc/ | the datasheet, the design review, the design notes, the crossing runs and the layout pictures |

@@ -1,8 +1,10 @@
 # saddlenoise datasheet
 
-saddlenoise amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from a 1.8 V rail shared with the digital baseband. You connect one off-chip inductor Lg between the 50 ohm antenna side and the rfin pad, and take the output at rfout into a 50 ohm on-die load. Every figure here is at tt (1.80 V, 27 C) unless it says otherwise, from the run named beside it. The clamp with its pad, the core, the bias mirror and the detector are drawn and simulated extracted together, and tank_match, current_replica and the lumped inductors are schematics.
+saddlenoise is a 2.45 GHz low-noise amplifier hard macro in SKY130 for the receiver of a wireless-sensor-network chip. It amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from a 1.8 V rail that it shares with the digital baseband. Its input pad carries its own ESD clamp, and the pad and clamp capacitance is part of the input match. You connect one off-chip inductor Lg between the 50 ohm antenna side and the rfin pad, and take the output at rfout into a 50 ohm load on the die. A test block lets a production tester read the gain from two DC readings of a detector and one replica current, with no RF instrument on the output.
 
 ## Circuit
+
+A cascode, inductively degenerated common-source stage sits behind the pad. An on-chip DC block Cdc feeds the gate, and Cex from gate to source sets the input match together with Ls and Lg. A drain tank with a capacitive tap matches the output to 50 ohm.
 
 | Block | What it holds | Sizes and reason |
 |---|---|---|
@@ -11,38 +13,140 @@ saddlenoise amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from
 | bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 15 kohm, degeneration 7.9 ohm in 15 high-resistance poly strips |
 | tank_match | Ld to vdd, tap C1 and C2 with 1 ohm under C2 | Ld 7.25 nH at Q 10, C1 0.55 pF, C2 1.4 pF |
 | detector | weak-inversion source follower behind a 0.46 divider, 500 ohm output filter | 40 um follower at 15 uA, Cc and Cg 207 fF each |
-| current_replica | two of M1's unit fingers over 100 x R_Ls, own cascode, switch to imon, test_en inverter | 38 uA at 1.2 V forced |
+| current_replica | copy of 60 of M1's unit fingers with its cascode, 30:1 pfet mirror, 1:1 nfet mirror, switch to imon, test_en inverter | 1.14 mA in the copy, 38 uA into imon at 1.2 V forced |
 
-Ls (2.725 nH) and Ld are lumped inductor models with a Q of 10, outside the drawn core. Lg (6.1 nH) is a 5.1 nH E24 SMT inductor and a 1 nH bond wire, both at a Q of 75. Cp at the pad is the pad and clamp (278 fF at tt, extracted), Cdc's bottom plate (extracted with the core) and 20 fF of estimated wiring between the two blocks.
+Ls (2.725 nH) and Ld are lumped inductor models with a Q of 10, outside the drawn core. The clamp with its pad, the core, the bias mirror and the detector are drawn and simulated extracted together. tank_match, current_replica and the lumped inductors are schematics, which is why signoff labels the whole-circuit rows schematic.
+
+| esd_clamp | lna_core | bias_mirror | detector |
+|---|---|---|---|
+| ![esd_clamp](layout_esd_clamp.png) | ![lna_core](layout_lna_core.png) | ![bias_mirror](layout_bias_mirror.png) | ![detector](layout_detector.png) |
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| rfin | input | 0 V DC, blocked on the die by Cdc | RF input pad, Lg off chip |
+| rfout | output | DC blocked by C1 | into 50 ohm returned to die vss |
+| vdd | supply | 1.71 to 1.89 V | shared with the digital baseband through one bond wire |
+| vss | ground | 0 V | RF ground, down-bonded to the board |
+| iref | input | 1.9 mA sourced into the pin, which sits at 0.85 to 1.00 V | reference current from the chip's bias generator |
+| test_en | input | CMOS 1.8 V, high for test | enables the detector and the replica |
+| det_out | output | about 0.31 V, held at vss with test_en low | detector voltage for a DC meter |
+| imon | output | 38 uA into the pin at 1.2 V forced | replica of the core current at 1:100 |
+
+## Connecting the amplifier
+
+Lg is 6.1 nH in all, a 5.1 nH E24 SMT inductor with a Q of 75 or more on the board and the 1 nH bond wire to rfin. Use a 5 % part. With Lg 5 % under or over, S11 stays at or under -9.4 dB in band at every corner and crossing (row s11_lg_tolerance), against the specification's -8 dB. Return the 50 ohm source to board ground.
+
+Take rfout into the next stage's 50 ohm on the die, returned to die vss rather than to board ground, because a load returned through the down-bonds couples the output back to the input at several GHz. Down-bond vss with several bonds (the benches use 0.2 nH and 0.05 ohm). vdd comes through one bond wire shared with the digital baseband, whose own 100 pF decoupling the benches include.
+
+The chip's bias generator must source 1.9 mA into iref. The pin is the bias diode's gate, at 0.92 V at tt and from 0.85 V (ff_hot_passive_low) to 1.00 V (ss_cold) over the corners (function bench, gate_v), so the generator needs at least 0.71 V of compliance from a 1.71 V rail. The core current is twice iref, so an error in iref moves the core current by the same share, inside the core_current window of 3.61 to 3.99 mA. The benches give iref an output resistance of 200 kohm.
+
+## Normal operation
+
+Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 55fe3cb (2026-12-24), whose circuit this release keeps. They are simulated on the four drawn blocks extracted together.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21, least in band | at least 8 dB | 12.6 dB | 10.8 dB | 11.9 dB | 12.4 dB |
+| NF at 2.45 GHz, from .noise | at most 5.0 dB | 2.38 dB | 3.48 dB | 2.08 dB | 1.46 dB |
+| S11 at the board side of Lg, greatest in band | at most -8 dB | -11.9 dB | -11.1 dB | -12.2 dB | -10.3 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.08 | 3.85 | 2.94 | 2.59 |
+| abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 | 0.992 | 0.992 |
+| Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB | -33.6 dB | -35.8 dB |
+| Tone gain after a supply ramp | at least 8 dB | 12.7 dB | 11.1 dB | 12.2 dB | 12.9 dB |
+| Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.84 mA | 3.84 mA | 3.79 mA |
+| IIP3, two tones at 2.44 and 2.46 GHz | at least -12 dBm | +4.6 dBm | | | |
+| Supply power, iref included | at most 14.4 mW | 10.4 mW | | | |
+
+The same rows at the crossings that the locked corners leave out, where the transistors and the passives sit at opposite ends:
+
+| Figure | ff_cold_passive_high | ss_hot_passive_low | ff_hot_passive_low |
+|---|---|---|---|
+| S21, least in band | 12.7 dB | 11.2 dB | 11.6 dB |
+| NF at 2.45 GHz | 1.68 dB | 3.07 dB | 2.50 dB |
+| S11, greatest in band | -14.0 dB | -10.0 dB | -10.9 dB |
+| Rollett K | 2.77 | 3.38 | 3.30 |
+| Supply to output | -33.6 dB | -35.7 dB | -35.8 dB |
+| Core current | 3.94 mA | 3.72 mA | 3.77 mA |
+
+ff_cold_passive_high is ff, 1.89 V, -40 C with resistors and capacitors high, ss_hot_passive_low is ss, 1.71 V, 85 C with both low, and ff_hot_passive_low is ff, 1.71 V, 85 C with both low. Six more crossings of each block's shortest bench are in `doc/crossings.md`.
+
+![S-parameters and stability over the corners](sparam_corners.png)
+
+K has its least value near 420 MHz, where the supply bond wire resonates with the on-die decoupling. The 1 ohm under C2 keeps K above 1 up to 10 GHz, where C2 shorts rfout.
+
+### Core current over mismatch
+
+Over 20 mismatch seeds at tt the core current spreads 3.59 to 3.95 mA, and over 20 seeds at the two crossings that stretch the mirror most it spreads 3.53 to 4.10 mA, against 3.61 to 3.99 mA. Both rows are unmet and listed in `signoff/pending`, after three recorded attempts (`doc/design_notes.md`). The kit scales each finger's threshold mismatch by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did.
+
+## Noise figure and its limits
+
+NF is 2.38 dB at tt from `.noise` on the whole circuit, with the source held at 290 K. Two limits of the kit's nfet_01v8 model bear on it. The model's 1/f noise reaches 2.45 GHz and is counted in that NF. It is about 8 % of the output noise at tt, and the model, which takes its noise from ngspice's `sp` analysis without the 1/f term, gives 2.19 dB at tt. The model has no induced gate noise, so the true NF of silicon can be higher than both, and the noise-optimum source impedance sits where the kit puts it, not where the classical theory would.
+
+![NF over the band from the model](nf_band.png)
 
 ## Design point
 
-The locus search (`make locus`, results in `design/locus.csv`) holds the core at 3.8 mA for each width of M1, with the drawn pad and clamp's Cp and Cdc in place, tunes Cex and Ls, and sets Lg to cancel Im[Zin]. It holds S11 at or below -13 dB at the board side of Lg and takes the Cex and Ls of least NF at each width. Along the locus the NF lies within 0.05 dB from 84 to 150 um, so the search takes the width of most gain among those within 0.1 dB of the least, 150 um, where the locus's own two-port NF is 1.88 dB (schematic, tt, before the tank) and NF minus the matched amplifier's NFmin is 0.53 dB.
+The locus search (`make locus`, results in `design/locus.csv`) holds the core at 3.8 mA for each width of M1, with the drawn pad and clamp's Cp and Cdc in place, tunes Cex and Ls, and sets Lg to cancel Im[Zin]. It follows Li Zhiqun et al., "Power-constrained simultaneous noise and input matching of an ESD-protected source-degenerated LNA", Journal of Semiconductors 32(10), 2011, Sections 3.1 and 3.2. It holds S11 at or below -13 dB at the board side of Lg and takes the Cex and Ls of least NF at each width. Along the locus the NF lies within 0.05 dB from 84 to 150 um, so the search takes the width of most gain among those within 0.1 dB of the least, 150 um. There the locus's own two-port NF is 1.88 dB (schematic, tt, before the tank) and NF minus the matched amplifier's NFmin is 0.53 dB.
 
-Re[Zin] and Re[Zopt] do reach 50 ohm together, but only at about Cex 1.9 pF and Ls 5.3 nH, where Zin is 49.8 - j60.2 ohm and Zopt is 47.6 - j26.2 ohm. A conjugate match would need Im[Zopt] at +60 ohm, so one Lg cannot cancel both, which is why the search holds the power match instead. The map below shows both real parts over Cex and Ls. The bare-device NFmin choice is the narrowest width, because the kit's model has no induced gate noise.
+Re[Zin] and Re[Zopt] do reach 50 ohm together, but only at about Cex 1.9 pF and Ls 5.3 nH, where Zin is 49.8 - j60.2 ohm and Zopt is 47.6 - j26.2 ohm. A conjugate match would need Im[Zopt] at +60 ohm, so one Lg cannot cancel both, which is why the search holds the power match instead. The map below shows both real parts over Cex and Ls.
 
 ![NF along the constant-current locus](../design/locus.png)
 
 ![Re[Zin] and Re[Zopt] over Cex and Ls](../design/locus_map.png)
 
-## Normal operation
-
-| Figure | tt | Run |
-|---|---|---|
-| S21, least in band | 12.6 dB | signoff run in CI, sparam bench |
-| NF at 2.45 GHz | 2.38 dB | signoff run in CI, noise bench |
-| S11, greatest in band | -11.9 dB | signoff run in CI, sparam bench |
-| Rollett K, least over 0.1 to 10 GHz | 3.08 | signoff run in CI, sparam bench |
-| IIP3 | +4.6 dBm | signoff run in CI, twotone bench |
-| Tone gain after a supply ramp | 12.7 dB | signoff run in CI, function bench |
-| Core current | 3.81 mA | signoff run in CI, function bench |
-| Supply power, iref included | 10.4 mW | signoff run in CI, function bench |
-| Supply to output, 1 to 100 MHz | -34.6 dB | signoff run in CI, supply bench |
-
-![S-parameters and stability at tt](sparam_tt.png)
-
-K has its least value near 420 MHz, where the supply bond wire resonates with the on-die decoupling. The 1 ohm under C2 keeps K above 1 up to 10 GHz, where C2 shorts rfout.
-
 ## Test mode
 
-Raise test_en to enable the detector and the replica. Force 1.2 V on imon and read about 38 uA into the pin. Read det_out with a DC meter with the -30 dBm tone off and then on. The step is about 1.55 mV at tt. The gain read is 10 log10(step / 1 V) + 10.82 dB + 30 dB, where 10.82 dB is the constant that `make calibrate` made at tt on the extracted blocks. Over 20 mismatch seeds at tt the reading is within 0.03 dB of S21, and at the other corners and crossings within 1.1 dB (signoff run in CI, detector bench). On nominal devices the replica reads within -2.2 to +1.0 % of core_ma / 100 at the corners, but over mismatch it spreads -30 to +27 % (see the design notes). With test_en low, det_out is held at vss and both parts draw no current.
+Raise test_en to enable the detector and the replica. The replica copies the core current at 1:100 into imon, and the detector's DC output steps up by about 1.56 mV at tt when a -30 dBm tone reaches the input. Test mode draws about 1.2 mA more from vdd, most of it in the replica's copy, which runs 60 of M1's unit fingers at 1.14 mA so that its mismatch averages down before a 30:1 mirror divides it. imon follows the bias mirror, which sets M1's gate, and not the resistor corner, so from ff_cold to ff_cold_passive_high the core current rises 4 % while imon holds.
+
+### Tester procedure
+
+1. Set the part at its test temperature, between -40 and 85 C, power it and give it iref.
+2. Raise test_en and force 1.2 V on imon. Read the current into imon in uA.
+3. With no tone, read det_out with a DC meter (10 Mohm with 10 pF). Wait at least 150 ns after any change, so that det_out settles within a tenth of the step.
+4. Apply a -30 dBm tone at 2.45 GHz from the 50 ohm source through Lg, and read det_out again.
+5. Run the procedure on the three readings and the temperature:
+
+```
+python3 -m tester --off 0.309067 --on 0.310619 --imon-ua 37.84 --temp 27
+```
+
+It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8193 dB + 30 dB, where 10.8193 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.2653 - 0.011427 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `doc/crossings.md`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
+
+| Window | Value | Made of |
+|---|---|---|
+| corrected gain | at least 8.909 dB | the specification's 8 dB, 0.378 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.531 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
+| imon | 22.06 to 52.36 uA | the replica's spread over the corners and 20 seeds at tt, 25.86 to 48.56 uA, and 3.8 uA either side |
+
+The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from the CI run of commit 55fe3cb (the detector and sparam benches at every corner and the 20 seeds at tt, 2026-12-24) and the crossing runs of `make crossings` on the same circuit (2026-12-24 02:18 UTC). Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector. The procedure fails every part if the calibration constant differs from the one that the windows were derived with.
+
+The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass. In the CI run the simulated part passes at tt on nominal devices with a corrected gain of 12.77 dB. The replica planted at 1:50 reads about 64 uA at tt and fails on imon. A replica at half its ratio would read near 19 uA, under the window. That slip was worked by hand and not simulated.
+
+![Detector reading against S21](detector_reading.png)
+
+### Limits of the test
+
+A single reading at 2.45 GHz cannot see the shape of the band. A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times more than any corner or crossing and passes the 8.909 dB threshold. Its pytest stays in as a listed miss. The replica's mismatch (sigma 15.5 % over 20 seeds at tt) puts the imon edges near -2.7 and +2.4 sigma, so about one good part in a hundred fails on imon, and the tester_accepts row judges the same 20 seeds that set the window. The replica_error row (-10 to +10 %) is unmet and listed in `signoff/pending`.
+
+## Model for system simulation
+
+`make model` builds a model of the amplifier at every corner and writes, under `build/model/`, a Touchstone file with noise parameters for each corner (`saddlenoise_CORNER.s2p`, 0.1 to 10 GHz in 10 MHz steps) and a table of the records too long for CI (`records.md`). At each corner the model simulates its blocks with the drawn ones extracted: the pad, clamp and pad wiring as a one-port, the core with its bias, Ls and the down-bonds as a noisy two-port from `sp`, and the tank, tap and detector as a two-port from `sp`. It adds Lg from its equation and takes a third-order coefficient from a two-tone transient of the schematic core, loaded by the schematic tank. CI runs the same model as the command bench model at every corner and holds its S21 at 2.45 GHz within 1 dB of the whole circuit extracted (row model_agreement) and at 8 dB or more (row model_s21).
+
+In `make model` on 2026-12-24:
+
+| Corner | Model S21 at 2.45 GHz | Whole circuit | Model NF | Model S11, greatest in band | Model IIP3 at 2.45 GHz | IM3 slope | Input P1dB |
+|---|---|---|---|---|---|---|---|
+| tt | 12.72 dB | 12.73 dB | 2.19 dB | -11.5 dB | +6.3 dBm | 3.14 | -3.3 dBm |
+| ss_hot | 11.14 dB | 11.17 dB | 3.36 dB | -10.5 dB | +5.2 dBm | 3.25 | -4.5 dBm |
+| ss_cold | 12.35 dB | 12.32 dB | 1.87 dB | -12.3 dB | +4.7 dBm | 3.17 | -4.9 dBm |
+| ff_cold | 12.88 dB | 12.90 dB | 1.23 dB | -10.1 dB | +7.8 dBm | 2.87 | -1.8 dBm |
+| ff_cold_passive_high | 13.02 dB | 12.98 dB | 1.40 dB | -13.7 dB | +5.7 dBm | 3.03 | -3.9 dBm |
+| ss_hot_passive_low | 11.60 dB | 11.68 dB | 2.98 dB | -9.4 dB | +4.4 dBm | 3.03 | -5.2 dBm |
+| ff_hot_passive_low | 12.04 dB | 12.12 dB | 2.39 dB | -10.2 dB | +5.6 dBm | 2.92 | -4.0 dBm |
+
+`build/model/records.md` gives IIP3 and P1dB with tone pairs centred at 2.41, 2.45 and 2.47 GHz. The model's NF leaves out the kit's 1/f noise. Its IIP3 comes from the schematic core driven at rfin, which leaves out the pad, so it reads 1.7 dB above the whole circuit's two-tone bench at tt (+6.3 against +4.6 dBm). Its P1dB is the cubic term's, 9.6 dB under IIP3, and holds only where that term compresses, as it does at every corner here.
+
+## ESD protection
+
+The clamp is not rated. The kit's device models carry no failure current or breakdown data for the clamp's junctions, and the rail clamp that returns a pad strike from vdd to vss belongs to the chip, so no HBM bench here can give a level that silicon would hold. The clamp's two devices are 170 um each of reverse-biased drain junction, and the pad's capacitance with them is 278 fF at tt, extracted. Rate the pad on silicon, with the chip's own rail clamp, before you claim a level.

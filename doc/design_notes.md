@@ -119,4 +119,26 @@ Magic's extraction adds the metal4 over metal3 capacitance across each MIM's are
 
 ## Replica error over the corners
 
-The replica is written finger by finger, so it takes the kit's per-finger corner shift as the drawn core does. On nominal devices imon reads -2.2 to +1.0 % off core_ma / 100 at the locked corners (the CI run's detector bench, `signoff run signoff/saddlenoise.toml`) and -3.5 to +2.1 % at the crossings (doc/crossings.md), against the 6 to 10 % that the whole-device replica read at ss and ff. Over 20 mismatch seeds at tt it spreads -30.0 to +26.6 % (sigma 15.5 %, the same run), far more than the corners, because two fingers of 0.75 um carry the whole 1:100 ratio. The tester's imon window has to take that spread and still reject a replica at 1:50, and it comes with the tester procedure. The replica_error row (-10 to +10 %) stays unmet and listed.
+The replica is written finger by finger, so it takes the kit's per-finger corner shift as the drawn core does. On nominal devices imon reads -2.2 to +1.0 % off core_ma / 100 at the locked corners (the CI run's detector bench, `signoff run signoff/saddlenoise.toml`) and -3.5 to +2.1 % at the crossings (doc/crossings.md), against the 6 to 10 % that the whole-device replica read at ss and ff. Over 20 mismatch seeds at tt it spread -30.0 to +26.6 % (sigma 15.5 %, the same run), far more than the corners, because two fingers of 0.75 um carried the whole 1:100 ratio. The next entry mends it.
+
+## The model's pad one-port stopped sp
+
+The first pad deck had one port, and ngspice's `sp` stopped with "Only one RF Port is found, we need at least two!". The pad deck now puts a second port on a 50 ohm resistor of its own, which shares no node with the pad, so Y11 and Cy11 are the pad's alone.
+
+## A model from the schematic cells would read 0.8 dB high
+
+Built from the cell files alone, the model would miss the pad's metal, Cdc's bottom plate, the pad wiring and the drain strap. The model now cuts the whole circuit's own top cell into partitions by instance name (`model/netlist.py`), simulates each one from the netlist that signoff gives the corner, with the drawn blocks extracted, and stops when an instance of the top cell falls in no partition. Ls and the down-bonds stay inside the core's two-port, so the core keeps its DC lift. In `make model` on 2026-12-24 the model's S21 at 2.45 GHz lies within 0.09 dB of the whole circuit at all seven corners, and within 0.04 dB with the tank-tap fault planted (tt).
+
+## Two copy fingers spread the replica 15.5 %
+
+The kit scales a finger's threshold mismatch by its own width, and a 1:100 copy of M1 has only two of its fingers, so imon spread 15.5 % per sigma and the replica_error row (-10 to +10 % over 20 seeds at tt) failed. A window wide enough for that spread would also pass a replica at half its ratio. Three changes were tried on a scratch operating-point bench of the whole circuit, the drawn blocks extracted, which gives the detector bench's own replica figures (-30.0 to +26.6 % for the old replica, as in CI).
+
+1. A long copy, two fingers of 2.45 um at L 1.5. The seeds' spread fell to about 2 %, but imon read +35 % at ss_cold and -10 % at ff, 1.71 V, 85 C with the passives low, because a long device's threshold moves over the corners apart from M1's 0.15 um fingers.
+2. Stacks of M1's unit fingers in series, two to four high. At tt a stack of two in four legs read -10 %, and over the corners it moved a further -9 to +4 %, because the lower fingers run at a small Vds without M1's drain-induced barrier lowering.
+3. A copy of 60 unit fingers at 1:3.33 of M1 (1.14 mA in test mode), its own cascode of 90 fingers, a 30:1 pfet mirror and a 1:1 nfet mirror to the imon switch. Over 20 seeds at tt imon reads -4.3 to +8.7 % off core_ma / 100, and -4.6 to +2.5 % over the locked corners and the project crossings. This is the replica now (design/current_replica.py writes it).
+
+The first cut of that divider used pfet units of 4 um at L 1, whose diode dropped 1.48 V at 760 uA and starved the copy's cascode (imon 15 % low). The units are now 60 um at L 0.5, which keeps the divider's node 0.54 V above vss at ss_cold and 1.71 V.
+
+## A reading at 2.45 GHz cannot see a steep band
+
+The gain threshold is 8 dB plus the 0.378 dB that remains of the detector's error after the temperature fit (worst at ff_cold_passive_high) plus the worst slope from 2.45 GHz to a band edge, 0.531 dB at ff_cold, which makes 8.909 dB. A part that reads 9.0 dB at 2.45 GHz but has only 7.5 dB at a band edge slopes 1.5 dB, three times more than any corner or crossing, and passes. The pytest for that part stays in as a listed miss (`tests/test_tester.py`, marked as an expected failure, and in `signoff/pending`). With the Lg tolerance runs the worst slope is 0.557 dB and the threshold would be 8.935 dB, still under 9 dB. Catching such a part needs a second tone near a band edge, which the two-reading procedure does not have.
