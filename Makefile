@@ -55,15 +55,19 @@ crossings: layout
 calibrate:
 	$(PYTHON) design/calibrate.py
 
-# Derive the tester's windows from a whole sign-off run and the crossing runs of the same tree
+# Run the detector bench over the corners, crossings and seeds, and the sparam bench over the
+# corners and crossings, then derive the tester's windows from those runs
 WINDOW_COMMIT ?= $(shell git rev-parse --short HEAD)
 WINDOW_DATE ?= $(shell date -u +%F)
-WINDOW_RUNS ?= --run build/signoff/saddlenoise/spec $(WINDOW_COMMIT) $(WINDOW_DATE) \
-	--run build/signoff/crossings.sim.detector/spec $(WINDOW_COMMIT) $(WINDOW_DATE) \
-	--run build/signoff/crossings.sim.sparam/spec $(WINDOW_COMMIT) $(WINDOW_DATE)
+WINDOW_SPEC := build/signoff/saddlenoise.sim.detector/spec build/signoff/saddlenoise.sim.sparam/spec \
+	build/signoff/crossings.sim.detector/spec build/signoff/crossings.sim.sparam/spec
 
-windows:
-	$(PYTHON) tester/derive.py $(WINDOW_RUNS)
+windows: layout
+	signoff sim $(CONFIG) detector
+	signoff sim $(CONFIG) sparam --samples 0
+	signoff sim design/crossings.toml detector --samples 0
+	signoff sim design/crossings.toml sparam --samples 0
+	$(PYTHON) tester/derive.py $(foreach folder,$(WINDOW_SPEC),--run $(folder) $(WINDOW_COMMIT) $(WINDOW_DATE))
 
 # Build the model at every corner, with its Touchstone files and band records, into build/model/
 model: layout

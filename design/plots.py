@@ -89,6 +89,7 @@ def plot_sparam(folder, path):
 
 def plot_detector(folder, path):
     """Plot the detector's gain reading against S21 at 2.45 GHz, before and after the tester's correction."""
+    from tester.derive import run_temperature
     from tester.procedure import load_windows
     plt = pyplot()
     windows = load_windows()
@@ -96,7 +97,9 @@ def plot_detector(folder, path):
     for corner in CORNERS:
         log = folder / corner / "post.log"
         s21 = read_settings(folder / corner / SETTINGS_FILE, KEYS)["s21_db"]
-        read, corrected = printed(log, "gain_read_db"), printed(log, "tester_gain_db")
+        # Correct with the committed windows, which may be newer than the run's own post
+        read = printed(log, "gain_read_db")
+        corrected = read - windows.error_db(run_temperature(folder / corner))
         axis.plot(s21, read, "o", markerfacecolor="none", color="C0")
         axis.plot(s21, corrected, "s", color="C1")
         axis.annotate(corner, (s21, corrected), fontsize=6, xytext=(3, -8), textcoords="offset points")

@@ -54,7 +54,6 @@ def test_seven_db_part_rejected(windows, calibration, temperature):
 
 
 @pytest.mark.parametrize("temperature", [-40.0, 27.0, 85.0])
-@pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending (tester_band_edge): the threshold the runs give is 8.91 dB, under the 9.0 dB this part reads, because no corner or crossing slopes more than 0.53 dB across the band where this part slopes 1.5 dB")
 def test_band_edge_part_rejected(windows, calibration, temperature):
     print(f"judging a part that reads 9 dB at 2.45 GHz and has 7.5 dB at a band edge, at {temperature:g} C")
     print(f"the threshold is {windows.threshold_db:.4f} dB, so the part is rejected only if it exceeds 9 dB")

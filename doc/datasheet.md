@@ -109,43 +109,43 @@ Raise test_en to enable the detector and the replica. The replica copies the cor
 5. Run the procedure on the three readings and the temperature:
 
 ```
-python3 -m tester --off 0.309067 --on 0.310619 --imon-ua 37.84 --temp 27
+python3 -m tester --off 0.309127 --on 0.310686 --imon-ua 38.39 --temp 27
 ```
 
-It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8193 dB + 30 dB, where 10.8193 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.2653 - 0.011427 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `doc/crossings.md`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
+It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8020 dB + 30 dB, where 10.8020 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.3099 - 0.011327 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `doc/crossings.md`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
 
 | Window | Value | Made of |
 |---|---|---|
-| corrected gain | at least 8.909 dB | the specification's 8 dB, 0.378 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.531 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
-| imon | 22.06 to 52.36 uA | the replica's spread over the corners and 20 seeds at tt, 25.86 to 48.56 uA, and 3.8 uA either side |
+| corrected gain | at least 9.064 dB | the specification's 8 dB, 0.532 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.532 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
+| imon | 32.83 to 45.81 uA | the replica's spread over the corners, the crossings and 20 seeds at tt, 36.63 to 42.01 uA, and 3.8 uA either side |
 
-The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from the CI run of commit 55fe3cb (the detector and sparam benches at every corner and the 20 seeds at tt, 2026-12-24) and the crossing runs of `make crossings` on the same circuit (2026-12-24 02:18 UTC). Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector. The procedure fails every part if the calibration constant differs from the one that the windows were derived with.
+The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit ef22f8e on 2026-12-24: the detector bench at every corner and over 20 seeds at tt, the sparam bench at every corner, and both benches at the six crossings of `doc/crossings.md`. The detector bench's step carries about 4 % of numerical error at its reltol of 1e-4. At ss_hot it read 0.986 mV where runs at reltol 1e-6 read 0.952 mV with a 10 ps step and 0.953 mV with 5 ps, so part of the 0.532 dB of remaining error is the bench's own. Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector. The procedure fails every part if the calibration constant differs from the one that the windows were derived with.
 
-The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass. In the CI run the simulated part passes at tt on nominal devices with a corrected gain of 12.77 dB. The replica planted at 1:50 reads about 64 uA at tt and fails on imon. A replica at half its ratio would read near 19 uA, under the window. That slip was worked by hand and not simulated.
+The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over 20 seeds at tt. The replica planted at 1:50 (the divider typed as 15 units) reads 75.2 uA at tt and fails on imon. A replica at half its ratio (the divider typed as 60 units) reads 19.6 uA at tt and 18.6 uA at ss_cold, also outside the window, in a scratch operating-point run of the whole circuit that is not kept.
 
 ![Detector reading against S21](detector_reading.png)
 
 ### Limits of the test
 
-A single reading at 2.45 GHz cannot see the shape of the band. A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times more than any corner or crossing and passes the 8.909 dB threshold. Its pytest stays in as a listed miss. The replica's mismatch (sigma 15.5 % over 20 seeds at tt) puts the imon edges near -2.7 and +2.4 sigma, so about one good part in a hundred fails on imon, and the tester_accepts row judges the same 20 seeds that set the window. The replica_error row (-10 to +10 %) is unmet and listed in `signoff/pending`.
+A single reading at 2.45 GHz cannot see the shape of the band. The threshold guards a part whose band slopes as the corners and crossings do (0.53 dB at most). A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times as much, and the threshold rejects it by only 0.064 dB. The tester_accepts row judges the same 20 seeds that set the imon window, so it shows that the windows and the runs agree, not a yield. Over those seeds the replica reads -4.3 to +8.7 % off core_ma / 100 (row replica_error, -10 to +10 %).
 
 ## Model for system simulation
 
 `make model` builds a model of the amplifier at every corner and writes, under `build/model/`, a Touchstone file with noise parameters for each corner (`saddlenoise_CORNER.s2p`, 0.1 to 10 GHz in 10 MHz steps) and a table of the records too long for CI (`records.md`). At each corner the model simulates its blocks with the drawn ones extracted: the pad, clamp and pad wiring as a one-port, the core with its bias, Ls and the down-bonds as a noisy two-port from `sp`, and the tank, tap and detector as a two-port from `sp`. It adds Lg from its equation and takes a third-order coefficient from a two-tone transient of the schematic core, loaded by the schematic tank. CI runs the same model as the command bench model at every corner and holds its S21 at 2.45 GHz within 1 dB of the whole circuit extracted (row model_agreement) and at 8 dB or more (row model_s21).
 
-In `make model` on 2026-12-24:
+In `make model` on 2026-12-24, on commit ef22f8e's circuit:
 
 | Corner | Model S21 at 2.45 GHz | Whole circuit | Model NF | Model S11, greatest in band | Model IIP3 at 2.45 GHz | IM3 slope | Input P1dB |
 |---|---|---|---|---|---|---|---|
-| tt | 12.72 dB | 12.73 dB | 2.19 dB | -11.5 dB | +6.3 dBm | 3.14 | -3.3 dBm |
-| ss_hot | 11.14 dB | 11.17 dB | 3.36 dB | -10.5 dB | +5.2 dBm | 3.25 | -4.5 dBm |
-| ss_cold | 12.35 dB | 12.32 dB | 1.87 dB | -12.3 dB | +4.7 dBm | 3.17 | -4.9 dBm |
-| ff_cold | 12.88 dB | 12.90 dB | 1.23 dB | -10.1 dB | +7.8 dBm | 2.87 | -1.8 dBm |
-| ff_cold_passive_high | 13.02 dB | 12.98 dB | 1.40 dB | -13.7 dB | +5.7 dBm | 3.03 | -3.9 dBm |
-| ss_hot_passive_low | 11.60 dB | 11.68 dB | 2.98 dB | -9.4 dB | +4.4 dBm | 3.03 | -5.2 dBm |
-| ff_hot_passive_low | 12.04 dB | 12.12 dB | 2.39 dB | -10.2 dB | +5.6 dBm | 2.92 | -4.0 dBm |
+| tt | 12.73 dB | 12.74 dB | 2.19 dB | -11.5 dB | +6.2 dBm | 3.11 | -3.4 dBm |
+| ss_hot | 11.14 dB | 11.17 dB | 3.36 dB | -10.5 dB | +5.1 dBm | 3.21 | -4.5 dBm |
+| ss_cold | 12.35 dB | 12.32 dB | 1.87 dB | -12.2 dB | +4.7 dBm | 3.16 | -4.9 dBm |
+| ff_cold | 12.88 dB | 12.90 dB | 1.23 dB | -10.1 dB | +7.9 dBm | 2.93 | -1.7 dBm |
+| ff_cold_passive_high | 13.02 dB | 12.98 dB | 1.40 dB | -13.7 dB | +5.7 dBm | 3.04 | -3.9 dBm |
+| ss_hot_passive_low | 11.60 dB | 11.69 dB | 2.98 dB | -9.4 dB | +4.5 dBm | 3.06 | -5.1 dBm |
+| ff_hot_passive_low | 12.04 dB | 12.13 dB | 2.39 dB | -10.2 dB | +5.6 dBm | 2.90 | -4.0 dBm |
 
-`build/model/records.md` gives IIP3 and P1dB with tone pairs centred at 2.41, 2.45 and 2.47 GHz. The model's NF leaves out the kit's 1/f noise. Its IIP3 comes from the schematic core driven at rfin, which leaves out the pad, so it reads 1.7 dB above the whole circuit's two-tone bench at tt (+6.3 against +4.6 dBm). Its P1dB is the cubic term's, 9.6 dB under IIP3, and holds only where that term compresses, as it does at every corner here.
+`build/model/records.md` gives IIP3 and P1dB with tone pairs centred at 2.41, 2.45 and 2.47 GHz. The model's NF leaves out the kit's 1/f noise. Its IIP3 comes from the schematic core driven at rfin, which leaves out the pad, so it reads 1.6 dB above the whole circuit's two-tone bench at tt (+6.2 against +4.6 dBm). Its P1dB is the cubic term's, 9.6 dB under IIP3, and holds only where that term compresses, as it does at every corner here.
 
 ## ESD protection
 
