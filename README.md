@@ -24,7 +24,7 @@ The pictures are drawn from the GDS by design/layout_pictures.py (`make pictures
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 55fe3cb, which the later commits change only in documents, the plot generator and the lna_core row's floor (16.2 mS, checked by `signoff run signoff/lna_core.toml`, which passed). The whole-circuit rows run on the four drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
+Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 6b4c8ec (2026-12-24), unless a row names another run. The whole-circuit rows run on the four drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -33,19 +33,22 @@ Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clea
 | S11 at the board side of Lg, greatest in band | at most -8 dB (stretch -10 dB) | -11.9 dB | -10.0 dB at ss_hot_passive_low |
 | S11 with Lg 5 % under or over | at most -8 dB | | -9.4 dB at ss_hot_passive_low, Lg 6.405 nH |
 | Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB at ss_hot |
-| Detector gain error after calibration at tt | at most 2.5 dB | 0.02 dB (20 seeds) | 1.10 dB at ff_cold_passive_high |
+| Detector gain error after calibration at tt | at most 2.5 dB | 0.04 dB (20 seeds) | 1.30 dB at ff_cold_passive_high |
 | IIP3, two-tone at 2.44 and 2.46 GHz | at least -12 dBm | +4.6 dBm | tt only |
 | Supply power, test mode off, iref included | at most 14.4 mW | 10.4 mW | tt only |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.08 | 2.59 at ff_cold |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.07 | 2.59 at ff_cold |
 | abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 at ss_hot |
 | Whole-circuit tone gain from a supply ramp | at least 8 dB | 12.7 dB | 11.1 dB at ss_hot |
 | Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.72 to 3.94 mA |
 | Bias settling, slowest time constants before the tone window | at least 5 | 9.2 | 6.7 at ff_cold_passive_high |
+| Model's S21 at 2.45 GHz against the whole circuit | at most 1 dB | 0.008 dB | 0.089 dB at ss_hot_passive_low |
+| Model's own S21 at 2.45 GHz | at least 8 dB | 12.7 dB | 11.1 dB at ss_hot |
+| Tester passes the simulated part, 20 seeds at tt | every seed | 20 of 20 | tt only |
+| Replica against core_ma / 100, 20 seeds at tt | -10 to +10 % | -4.3 to +8.7 % | tt only |
 | Core current over 20 mismatch seeds at tt | 3.61 to 3.99 mA | 3.59 to 3.95 mA, unmet | tt only |
 | Core current over 20 seeds at both crossings | 3.61 to 3.99 mA | | 3.53 to 4.10 mA, unmet |
-| Replica against core_ma / 100, 20 seeds at tt | -10 to +10 % | -30.0 to +26.6 %, unmet | tt only |
 
-Each drawn block also passes its own configuration (`signoff run signoff/BLOCK.toml`, DRC, LVS and one row on the extracted block at tt, ss_hot and ff_cold), in the same CI run.
+The planted faults are all caught in the same run: the tank-tap slip fails S21 and the model's S21, and the replica typed at 1:50 fails the tester. Each drawn block also passes its own configuration (`signoff run signoff/BLOCK.toml`, DRC, LVS and one row on the extracted block at tt, ss_hot and ff_cold), and the pad-via slip fails the clamp's LVS.
 
 | Block | Row | Limit | tt | ss_hot | ff_cold | Area |
 |---|---|---|---|---|---|---|
@@ -54,7 +57,7 @@ Each drawn block also passes its own configuration (`signoff run signoff/BLOCK.t
 | bias_mirror | diode gate voltage at 1.9 mA | 0.871 to 0.962 V | 0.916 V | 0.949 V | 0.884 V | 5122 um2 |
 | detector | det_out step for 56 mV at rfout | 2.32 to 3.49 mV | 2.74 mV | 2.58 mV | 3.13 mV | 1426 um2 |
 
-The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it is not signed off. Still open, and listed in `signoff/pending`: the Python model and its agreement row, the tester procedure and its row, the planted replica fault, the clamp's ESD rating, the datasheet's user guide, and three rows that are unmet on the extracted blocks: the core current over mismatch at tt and at the crossings, and the replica's error over mismatch. The kit scales each finger's threshold mismatch and corner shift by that finger's own width, so the drawn mirror and replica spread about twice as far as their schematics did. The attempts are in `doc/design_notes.md`. Every block's crossing figures are in `doc/crossings.md`.
+The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it is not signed off. Two rows are unmet on the extracted blocks and listed in `signoff/pending` with their best figures: the core current over mismatch at tt and at the crossings. The kit scales each finger's threshold mismatch and corner shift by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did. The attempts are in `doc/design_notes.md`. Every block's crossing figures are in `doc/crossings.md`. The datasheet (`doc/datasheet.md`) is the user guide: how you connect the amplifier, the tester procedure and the model.
 
 ## Use
 
@@ -117,7 +120,7 @@ Rerun `make calibrate` and then `make windows` after any change to the LNA, the 
 | iref | input | 1.9 mA sourced into the pin, pin near 0.92 V | reference current from the chip's bias generator |
 | test_en | input | CMOS 1.8 V, high for test | enables the detector and the replica |
 | det_out | output | about 0.31 V, 1.55 mV step for a -30 dBm tone at tt | detector voltage for a DC meter |
-| imon | output | 38 uA into the pin at 1.2 V forced | replica of the core current at 1:100 |
+| imon | output | 38 uA into the pin at 1.2 V forced | replica of the core current at 1:100, from a 60-finger copy and a 30:1 mirror |
 
 ## Layout of the repository
 

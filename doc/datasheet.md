@@ -44,17 +44,17 @@ The chip's bias generator must source 1.9 mA into iref. The pin is the bias diod
 
 ## Normal operation
 
-Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 55fe3cb (2026-12-24), whose circuit this release keeps. They are simulated on the four drawn blocks extracted together.
+Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 6b4c8ec (2026-12-24). They are simulated on the four drawn blocks extracted together.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | S21, least in band | at least 8 dB | 12.6 dB | 10.8 dB | 11.9 dB | 12.4 dB |
 | NF at 2.45 GHz, from .noise | at most 5.0 dB | 2.38 dB | 3.48 dB | 2.08 dB | 1.46 dB |
 | S11 at the board side of Lg, greatest in band | at most -8 dB | -11.9 dB | -11.1 dB | -12.2 dB | -10.3 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.08 | 3.85 | 2.94 | 2.59 |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.07 | 3.85 | 2.93 | 2.59 |
 | abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 | 0.992 | 0.992 |
 | Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB | -33.6 dB | -35.8 dB |
-| Tone gain after a supply ramp | at least 8 dB | 12.7 dB | 11.1 dB | 12.2 dB | 12.9 dB |
+| Tone gain after a supply ramp | at least 8 dB | 12.7 dB | 11.1 dB | 12.3 dB | 12.9 dB |
 | Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.84 mA | 3.84 mA | 3.79 mA |
 | IIP3, two tones at 2.44 and 2.46 GHz | at least -12 dBm | +4.6 dBm | | | |
 | Supply power, iref included | at most 14.4 mW | 10.4 mW | | | |
@@ -122,6 +122,8 @@ It prints each step and window, then PASS (exit 0) or FAIL with every reason (ex
 The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit ef22f8e on 2026-12-24: the detector bench at every corner and over 20 seeds at tt, the sparam bench at every corner, and both benches at the six crossings of `doc/crossings.md`. The detector bench's step carries about 4 % of numerical error at its reltol of 1e-4. At ss_hot it read 0.986 mV where runs at reltol 1e-6 read 0.952 mV with a 10 ps step and 0.953 mV with 5 ps, so part of the 0.532 dB of remaining error is the bench's own. Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector. The procedure fails every part if the calibration constant differs from the one that the windows were derived with.
 
 The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over 20 seeds at tt. The replica planted at 1:50 (the divider typed as 15 units) reads 75.2 uA at tt and fails on imon. A replica at half its ratio (the divider typed as 60 units) reads 19.6 uA at tt and 18.6 uA at ss_cold, also outside the window, in a scratch operating-point run of the whole circuit that is not kept.
+
+Before the temperature correction, the calibrated reading lies within 0.04 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.30 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of 6b4c8ec). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --reuse` after `make windows`).
 
 ![Detector reading against S21](detector_reading.png)
 
