@@ -12,7 +12,7 @@ from model import records
 from model.amplifier import at, band, compose, s11_db, s21_db
 from model.blocks import DECKS, ROOT, Corner, frequencies, matrix, simulate
 from model.netlist import NetlistError, package_inductor
-from model.network import from_admittance
+from model.network import db, from_admittance
 from model.twotone import core_intercept
 
 CENTRE = 2.45e9
@@ -44,7 +44,7 @@ def whole_circuit_s21_db(corner):
     """Simulate the whole circuit with the sparam bench's own deck and return its S21 at 2.45 GHz."""
     table = simulate(corner, ROOT / "benches" / "sparam.sp", "whole", ["sparam.dat"])["sparam.dat"]
     frequency = frequencies(table)
-    return float(20 * np.log10(abs(at(frequency, table.complex("S_2_1"), CENTRE))))
+    return float(db(at(frequency, table.complex("S_2_1"), CENTRE)))
 
 
 def bench():
