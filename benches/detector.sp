@@ -16,8 +16,8 @@ Rgenerator vdd iref 200k
 Vdrive drive 0 dc {vdd}
 Rdrive drive test_en 100
 
-* board source, 20 mV of EMF is -30 dBm available, tone on from 120 ns
-Vsource emf 0 dc 0 ac 1 sin(0 20m 2.45g 120n)
+* board source, 20 mV of EMF is -30 dBm available, tone on from 10 ns
+Vsource emf 0 dc 0 ac 1 sin(0 20m 2.45g 10n)
 Rsource emf board_rf 50
 
 * on-die 50 ohm load returned to die vss
@@ -43,14 +43,15 @@ set wr_vecnames
 ac lin 1 2.45e9 2.45e9
 let s21_db = db(2 * (v(rfout) - v(vss)) / v(emf))
 set s21_value = "$&s21_db"
-* tone off window 40 to 110 ns, tone on window 270 to 350 ns
-* The runs are kept this short because every finger of the drawn blocks is its own device.
+* tone off window 1 to 9 ns, tone on window 160 to 240 ns
+* The tone off reading is the operating point, flat from the first step, so it needs only a short window.
+* The tone on window still opens 150 ns after the tone, nearly five of the detector's 32 ns time constants.
 * hold the step to 10 ps, because 20 ps reads the detector step 1.7 % low
-tran 5p 350n 0 10p
+tran 5p 240n 0 10p
 let calibration_db = v(calibration)[0]
 * average the tone-off window, logged apart so that only the figures are printed
-meas tran replica_mean avg i(vforce) from=40n to=110n > averages.log
-meas tran core_mean avg l.xdut.xls.lmain#branch from=40n to=110n >> averages.log
+meas tran replica_mean avg i(vforce) from=1n to=9n > averages.log
+meas tran core_mean avg l.xdut.xls.lmain#branch from=1n to=9n >> averages.log
 * print the current into imon and the core current through Ls
 let replica_ua = -replica_mean * 1e6
 let core_ma = core_mean * 1e3
@@ -60,10 +61,10 @@ echo "core_ma = $&core_ma"
 echo "replica_error_pct = $&replica_error_pct"
 * write the record and its settings for the measurement
 wrdata detector.dat v(det_out)
-echo "off_start 40e-9" > detector.txt
-echo "off_end 110e-9" >> detector.txt
-echo "on_start 270e-9" >> detector.txt
-echo "on_end 350e-9" >> detector.txt
+echo "off_start 1e-9" > detector.txt
+echo "off_end 9e-9" >> detector.txt
+echo "on_start 160e-9" >> detector.txt
+echo "on_end 240e-9" >> detector.txt
 echo "pin_dbm -30" >> detector.txt
 echo "s21_db $s21_value" >> detector.txt
 echo "calibration_db $&calibration_db" >> detector.txt

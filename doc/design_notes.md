@@ -94,7 +94,7 @@ The 7.6 nH SMT part that 8.6 nH needed is no E-series value. With the drawn pad,
 
 ## Extracted detector runs took ten minutes
 
-Every finger of the drawn blocks is its own device, about 900 in all, so one 800 ns detector transient took about ten minutes. The detector bench now holds test_en high from the operating point, as a tester does before it reads, and takes its windows at 40 to 110 ns and 270 to 350 ns. The extracted run at tt takes about 4.5 minutes.
+Every finger of the drawn blocks is its own device, about 900 in all, so one 800 ns detector transient took about ten minutes. The detector bench now holds test_en high from the operating point, as a tester does before it reads, and takes its windows at 1 to 9 ns and 160 to 240 ns, with the tone on from 10 ns. The extracted run at tt takes about 5.5 minutes on one core.
 
 ## Detector step shrank to 0.5 mV
 
@@ -146,3 +146,12 @@ The gain threshold is 8 dB plus the error that remains of the detector's reading
 ## Detector step moved with the solver's tolerance
 
 Adding the 60-finger replica, which carries no RF, moved the detector's step at ss_hot from 0.942 to 0.986 mV and at ff_cold_passive_high by 5 %. Runs at ss_hot with the bench's 10 ps step and 5 ps, at reltol 1e-4 and 1e-6, show why: at reltol 1e-6 the step is 0.952 mV at 10 ps and 0.953 mV at 5 ps, while at reltol 1e-4 it is 0.986 mV at 10 ps and 1.117 mV at 5 ps. The step is a 1 mV rectified shift on a 0.34 V node, only a few times the solver's relative tolerance there. At reltol 1e-6 one run takes about 23 minutes against 5, too long for the 47 detector runs of CI with the replica fault, so the bench keeps reltol 1e-4 and its figures carry about 4 % (0.17 dB) of numerical error, which the tester's remaining error takes in.
+
+## Replica fault timed out in CI
+
+The CI run of 16ab486 stopped the replica_ratio fault after signoff's 60 minutes. Signoff runs a fault's 20 detector seeds two at a time, and each seed took about 5.5 minutes. The fault took 52 minutes in the CI run of ee99ac9 on this machine, and more than 60 on the CI machine. Two changes answer it.
+
+- The tone now starts at 10 ns in place of 120 ns, and the tone-off reading is taken from 1 to 9 ns. The circuit starts from its operating point, so det_out is flat there (drift 1e-13 mV). The tone-on window still opens 150 ns after the tone and lasts 80 ns, so the readings and the tester's windows stand. At tt, extracted, `signoff sim` of the detector bench read the same step (1.55898 mV), gain reading (12.7304 dB) and imon (38.3887 uA) as before.
+- The saving is small, about 5 %, because a nanosecond with the tone on costs about 1.4 s of run time and one without it about 0.2 s. signoff/saddlenoise.toml therefore sets patience = 2, which doubles every time-out.
+
+Shorter tone-on windows were not taken. The meter's 10 pF sets a 32 ns time constant, and the core's bias tail still moves the reading by about 0.1 % of the step every 10 ns at 150 ns, so a shorter window would change the readings that the tester's windows were derived from.
