@@ -24,7 +24,7 @@ The pictures are drawn from the GDS by design/layout_pictures.py (`make pictures
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit ee99ac9 (2026-12-24), unless a row names another run. The whole-circuit rows run on the four drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
+Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit abc5876 (2026-12-24), unless a row names another run. The whole-circuit rows run on the four drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|

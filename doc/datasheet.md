@@ -44,7 +44,7 @@ The chip's bias generator must source 1.9 mA into iref. The pin is the bias diod
 
 ## Normal operation
 
-Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit ee99ac9 (2026-12-24). They are simulated on the four drawn blocks extracted together.
+Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit abc5876 (2026-12-24). They are simulated on the four drawn blocks extracted together.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make w
 
 The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over 20 seeds at tt. The replica planted at 1:50 (the divider typed as 15 units) reads 75.2 uA at tt and fails on imon. A replica at half its ratio (the divider typed as 60 units) reads 19.6 uA at tt and 18.6 uA at ss_cold, also outside the window, in a scratch operating-point run of the whole circuit that is not kept.
 
-Before the temperature correction, the calibrated reading lies within 0.04 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.30 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of ee99ac9). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --reuse` after `make windows`).
+Before the temperature correction, the calibrated reading lies within 0.04 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.30 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of abc5876). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --reuse` after `make windows`).
 
 ![Detector reading against S21](detector_reading.png)
 
