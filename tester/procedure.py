@@ -224,6 +224,16 @@ def reading(value, name, unit):
     return float(value)
 
 
+def imon_reasons(imon_ua, windows):
+    """Return why a replica current fails the imon window, an empty list for a pass."""
+    imon_ua = reading(imon_ua, "imon", "uA")
+    if imon_ua < windows.imon_low_ua:
+        return [f"imon {imon_ua:.4g} uA is under the window's {windows.imon_low_ua:.4g} uA"]
+    if imon_ua > windows.imon_high_ua:
+        return [f"imon {imon_ua:.4g} uA is over the window's {windows.imon_high_ua:.4g} uA"]
+    return []
+
+
 def judge(off_v, on_v, imon_ua, temperature_c, windows, calibration_db):
     """Return the verdict on one part from its detector readings, replica current and test temperature."""
     # Check each reading
@@ -249,10 +259,7 @@ def judge(off_v, on_v, imon_ua, temperature_c, windows, calibration_db):
         reasons.append(f"the calibration is {calibration_db:.4f} dB but the windows were derived at {windows.calibration_db:.4f} dB, run make windows")
     if corrected < windows.threshold_db:
         reasons.append(f"the corrected gain {corrected:.4f} dB is under the {windows.threshold_db:.4f} dB threshold")
-    if imon_ua < windows.imon_low_ua:
-        reasons.append(f"imon {imon_ua:.4g} uA is under the window's {windows.imon_low_ua:.4g} uA")
-    if imon_ua > windows.imon_high_ua:
-        reasons.append(f"imon {imon_ua:.4g} uA is over the window's {windows.imon_high_ua:.4g} uA")
+    reasons += imon_reasons(imon_ua, windows)
     return Verdict(off_v, on_v, imon_ua, temperature_c, calibration_db, gain, correction, corrected, reasons)
 
 
