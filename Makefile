@@ -7,7 +7,7 @@ PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit layout signoff locus crossings calibrate windows model replica aggressor plots pictures clean
+.PHONY: all install typical test unit layout signoff locus crossings calibrate match windows model replica aggressor plots pictures clean
 
 all: typical
 
@@ -16,7 +16,7 @@ install:
 	$(PYTHON) -m pip install --quiet $(PIP_PACKAGES)
 
 # Run every bench at the typical corner and print its figures
-typical:
+typical: layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -38,7 +38,7 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
@@ -52,8 +52,12 @@ locus:
 crossings: layout
 	$(PYTHON) design/crossings.py
 
-calibrate:
+calibrate: layout
 	$(PYTHON) design/calibrate.py
+
+# Sweep Cex and Lg on the extracted circuit and write design/match.csv
+match: layout
+	$(PYTHON) design/match.py --jobs 3
 
 # Run the detector bench over the corners, crossings and seeds, and the sparam bench over the
 # corners and crossings, then derive the tester's windows from those runs
@@ -80,7 +84,7 @@ replica:
 aggressor:
 	$(PYTHON) design/aggressor.py
 
-plots:
+plots: layout
 	$(PYTHON) design/plots.py
 
 pictures: layout
