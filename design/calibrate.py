@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.detector import KEYS, SETTINGS_FILE, calibration_db, tone_means  # noqa: E402
+from measure.detector import KEYS, SETTINGS_FILE, tone_means  # noqa: E402
+from measure.reading import calibration_db  # noqa: E402
 from measure.report import MeasureError  # noqa: E402
 from measure.settings import read_settings  # noqa: E402
 

@@ -5,9 +5,11 @@ import os
 
 import numpy as np
 
+from measure.reading import gain_read_db
 from measure.report import MeasureError, say
 from measure.settings import read_settings
 from measure.wrdata import NUMBER, read_wrdata
+from tester import procedure
 
 DATA_FILE = "detector.dat"
 SETTINGS_FILE = "detector.txt"
@@ -16,6 +18,8 @@ KEYS = TONE_KEYS + ("replica_ua",)
 SIGNAL = "v(det_out)"
 MINIMUM_FIFTH_SAMPLES = 5
 SETTLED_FRACTION = 0.1
+# The post prints this when the tester refuses its readings or its windows
+REFUSAL = "the tester procedure refused the readings"
 
 
 def window_mean(time, values, start, end):
@@ -32,18 +36,6 @@ def window_drift(time, values, start, end):
     """Return |mean of the last fifth - mean of the first fifth| of the window."""
     fifth = (end - start) / 5.0
     return abs(window_mean(time, values, end - fifth, end) - window_mean(time, values, start, start + fifth))
-
-
-def gain_read_db(step, calibration, pin_dbm):
-    """Return the gain read by the detector, 10 log10(step / 1 V) + calibration - Pin."""
-    return 10.0 * np.log10(step / 1.0) + calibration - pin_dbm
-
-
-def calibration_db(step, s21_db, pin_dbm):
-    """Return the calibration that makes the detector read s21_db, s21_db + Pin - 10 log10(step / 1 V)."""
-    if not step > 0:
-        raise MeasureError(f"a detector step of {step:.6g} V cannot be calibrated")
-    return s21_db + pin_dbm - 10.0 * np.log10(step / 1.0)
 
 
 def check_window(time, start, end, label):
@@ -97,16 +89,13 @@ def handler_temperature():
 
 def tester_figures(off, on, replica_ua):
     """Return tester_pass and tester_gain_db from the procedure run on the simulated readings."""
-    # Import the procedure here, because it reads the gain with this module's gain_read_db
-    from tester import procedure
-
     temperature = handler_temperature()
     try:
         windows = procedure.load_windows()
         calibration = procedure.read_calibration()
         verdict = procedure.judge(off, on, replica_ua, temperature, windows, calibration)
     except procedure.TesterError as error:
-        raise MeasureError(f"the tester procedure refused the readings: {error}") from None
+        raise MeasureError(f"{REFUSAL}: {error}") from None
     for line in procedure.describe(verdict, windows):
         say(f"tester: {line}")
     return {"tester_pass": 1 if verdict.passed else 0, "tester_gain_db": float(verdict.corrected_db)}

@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import detector, sparam  # noqa: E402
+from measure.reading import gain_read_db  # noqa: E402
 from measure.report import MeasureError  # noqa: E402
 from measure.settings import read_settings  # noqa: E402
 from measure.wrdata import NUMBER, read_wrdata  # noqa: E402
@@ -128,7 +129,7 @@ def read_detector_run(name, folder):
         raise DeriveError(f"{path} gives a tone of {settings['pin_dbm']:g} dBm, not the tester's {procedure.PIN_DBM:g} dBm")
     # Recompute and compare the reading
     off, on = detector.tone_means(folder, settings)
-    reading = float(detector.gain_read_db(on - off, settings["calibration_db"], settings["pin_dbm"]))
+    reading = float(gain_read_db(on - off, settings["calibration_db"], settings["pin_dbm"]))
     printed = printed_figure(folder / "post.log", "gain_read_db")
     if abs(printed - reading) > PRINTED_TOLERANCE_DB:
         raise DeriveError(f"{folder} printed a gain reading of {printed} dB where detector.dat gives {reading:.6g} dB")

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure import detector
+from measure.reading import gain_read_db
 from measure.wrdata import NUMBER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -250,7 +250,7 @@ def judge(off_v, on_v, imon_ua, temperature_c, windows, calibration_db):
     if not windows.low_c <= temperature_c <= windows.high_c:
         raise InputError(f"the test temperature {temperature_c:g} C lies outside {windows.low_c:g} to {windows.high_c:g} C, where the windows were fit")
     # Correct the gain reading
-    gain = float(detector.gain_read_db(step, calibration_db, PIN_DBM))
+    gain = float(gain_read_db(step, calibration_db, PIN_DBM))
     correction = windows.error_db(temperature_c)
     corrected = gain - correction
     # Collect each failed window

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.detector import calibration_db, gain_read_db
+from measure.reading import calibration_db, gain_read_db
 from measure.report import MeasureError
 from test_measure_files import assert_refused, figures_of, run_measure, write_settings, write_wrdata
 from tester import procedure
