@@ -55,19 +55,23 @@ crossings: layout
 calibrate:
 	$(PYTHON) design/calibrate.py
 
-# Run the detector bench over the corners, crossings and seeds, and the sparam bench over the
-# corners and crossings, then derive the tester's windows from those runs
+# Run the detector, sparam and replica benches at every corner and crossing, and the detector and replica
+# benches over a draw of 20 seeds at tt apart from the draw that CI judges, each into its own folder, then
+# derive the tester's windows from those runs. A status of 1 (a row missed or a run refused by the old
+# windows) lets derive.py judge the runs, which refuses any run that it cannot read.
 WINDOW_COMMIT ?= $(shell git rev-parse --short HEAD)
 WINDOW_DATE ?= $(shell date -u +%F)
-WINDOW_SPEC := build/signoff/saddlenoise.sim.detector/spec build/signoff/saddlenoise.sim.sparam/spec \
-	build/signoff/crossings.sim.detector/spec build/signoff/crossings.sim.sparam/spec
+WINDOW_SEED := 2027
+WINDOW_OUT := build/windows
+WINDOW_CORNERS = $(shell $(PYTHON) tester/derive.py --list-corners)
 
 windows: layout
-	signoff sim $(CONFIG) detector
-	signoff sim $(CONFIG) sparam --samples 0
-	signoff sim design/crossings.toml detector --samples 0
-	signoff sim design/crossings.toml sparam --samples 0
-	$(PYTHON) tester/derive.py $(foreach folder,$(WINDOW_SPEC),--run $(folder) $(WINDOW_COMMIT) $(WINDOW_DATE))
+	signoff sim design/crossings.toml detector sparam replica -j 8 --samples 0 --corner $(WINDOW_CORNERS) \
+		--out $(WINDOW_OUT)/corners || test $$? -eq 1
+	signoff sim $(CONFIG) detector replica -j 8 --corner tt --seed $(WINDOW_SEED) --out $(WINDOW_OUT)/draw || test $$? -eq 1
+	$(PYTHON) tester/derive.py --seed $(WINDOW_SEED) \
+		--run $(WINDOW_OUT)/corners/spec $(WINDOW_COMMIT) $(WINDOW_DATE) \
+		--run $(WINDOW_OUT)/draw/spec $(WINDOW_COMMIT) $(WINDOW_DATE)
 
 # Build the model at every corner, with its Touchstone files and band records, into build/model/
 model: layout

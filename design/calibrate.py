@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.detector import KEYS, SETTINGS_FILE, tone_means  # noqa: E402
+from measure.detector import KEYS, REFUSAL, SETTINGS_FILE, tone_means  # noqa: E402
 from measure.reading import calibration_db  # noqa: E402
 from measure.report import MeasureError  # noqa: E402
 from measure.settings import read_settings  # noqa: E402
@@ -46,9 +46,11 @@ def calibrate():
     for line in done.stdout.splitlines():
         if line.startswith("detector ") or "rror" in line:
             say(f"calibrate: bench printed {line}")
-    # Expect the rows to miss while the constant is zero, but refuse a run that printed no figures or an error
+    # Expect the rows to miss and the tester to refuse the zero constant, but refuse a run that printed no figures or another error.
+    # The post runs only after a deck that ran without a fault, so its tester refusal leaves detector.dat whole.
     printed = [line for line in done.stdout.splitlines() if line.startswith(f"detector {CORNER}: ")]
-    if not printed or "Error" in done.stdout + done.stderr or done.returncode not in (0, 1):
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if "Error" in line and REFUSAL not in line]
+    if not printed or errors or done.returncode not in (0, 1):
         raise MeasureError(f"signoff sim failed with status {done.returncode}: {done.stdout[-500:]}{done.stderr[-500:]}")
     found = NETLIST.search(done.stdout)
     if found is None:

@@ -15,13 +15,24 @@ class Parser(argparse.ArgumentParser):
         raise procedure.InputError(message)
 
 
+class Once(argparse.Action):
+    """Store an option's value, refusing the option a second time."""
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        # Refuse a repeat, because the tester cannot tell which of two readings is the part's
+        if getattr(namespace, self.dest) is not None:
+            raise argparse.ArgumentError(self, "is given more than once")
+        setattr(namespace, self.dest, values)
+
+
 def main(arguments=None):
     """Print the verdict on one part and return 0 on a pass, 1 on a fail and 2 on a bad input."""
-    parser = Parser(prog="python3 -m tester", description="Judge one part from its detector readings and replica current.")
-    parser.add_argument("--off", required=True, help="det_out with the -30 dBm tone off, in V")
-    parser.add_argument("--on", required=True, help="det_out with the -30 dBm tone on, in V")
-    parser.add_argument("--imon-ua", required=True, help="current into imon forced at 1.2 V, in uA")
-    parser.add_argument("--temp", required=True, help="test temperature from the handler, in C")
+    # Refuse abbreviations, so that a mistyped option never stands for another
+    parser = Parser(prog="python3 -m tester", description="Judge one part from its detector readings and replica current.", allow_abbrev=False)
+    parser.add_argument("--off", action=Once, required=True, help="det_out with the -30 dBm tone off, in V")
+    parser.add_argument("--on", action=Once, required=True, help="det_out with the -30 dBm tone on, in V")
+    parser.add_argument("--imon-ua", action=Once, required=True, help="current into imon forced at 1.2 V, in uA")
+    parser.add_argument("--temp", action=Once, required=True, help="test temperature from the handler, in C")
     try:
         # Read the windows and the calibration before the readings
         options = parser.parse_args(arguments)

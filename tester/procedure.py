@@ -22,10 +22,21 @@ CALIBRATION_TOLERANCE = 5e-5
 SUM_TOLERANCE = 1e-9
 SECTIONS = {
     "reading": {"calibration_db", "pin_dbm"},
+    "draw": {"seed", "samples"},
     "temperature": {"form", "coefficients_db", "low_c", "high_c"},
     "gain": {"limit_db", "remaining_error_db", "remaining_error_run", "slope_db", "slope_run", "threshold_db"},
-    "imon": {"nominal_ua", "margin_ua", "spread_low_ua", "spread_high_ua", "low_ua", "high_ua"},
+    "bounds": {"off_spread_low_v", "off_spread_low_run", "off_spread_high_v", "off_spread_high_run", "off_margin_v", "off_low_v", "off_high_v",
+               "gain_highest_db", "gain_highest_run", "gain_margin_db", "gain_high_db"},
+    "imon": {"nominal_ua", "sigmas", "sigma_ua", "sigma_run", "margin_ua", "spread_low_ua", "spread_low_run", "spread_high_ua", "spread_high_run",
+             "low_ua", "high_ua"},
 }
+# Keys that name the run which set a window's edge
+RUN_KEYS = (("gain", "remaining_error_run"), ("gain", "slope_run"), ("bounds", "off_spread_low_run"), ("bounds", "off_spread_high_run"),
+            ("bounds", "gain_highest_run"), ("imon", "sigma_run"), ("imon", "spread_low_run"), ("imon", "spread_high_run"))
+# Widen the imon spread by at least five sigma of the seed draw
+LEAST_SIGMAS = 5.0
+# CI's tester_accepts row draws its seeds with signoff's default seed, so the windows must come from another
+CI_SEED = 0
 FORMS = {"constant": 1, "linear": 2, "quadratic": 3}
 
 
@@ -56,10 +67,28 @@ class Windows:
     slope_db: float
     slope_run: str
     threshold_db: float
+    seed: int
+    samples: int
+    off_spread_low_v: float
+    off_spread_low_run: str
+    off_spread_high_v: float
+    off_spread_high_run: str
+    off_margin_v: float
+    off_low_v: float
+    off_high_v: float
+    gain_highest_db: float
+    gain_highest_run: str
+    gain_margin_db: float
+    gain_high_db: float
     nominal_ua: float
+    sigmas: float
+    sigma_ua: float
+    sigma_run: str
     margin_ua: float
     spread_low_ua: float
+    spread_low_run: str
     spread_high_ua: float
+    spread_high_run: str
     imon_low_ua: float
     imon_high_ua: float
 
@@ -106,14 +135,40 @@ def check_sections(table, path):
     if set(table) != set(SECTIONS):
         missing = sorted(set(SECTIONS) - set(table))
         extra = sorted(set(table) - set(SECTIONS))
-        raise WindowsError(f"{path.name} lacks sections {missing} or has unknown ones {extra}")
+        raise WindowsError(f"{path.name} lacks sections {missing} or has unknown ones {extra}, run make windows")
     for section, keys in SECTIONS.items():
         if not isinstance(table[section], dict):
             raise WindowsError(f"{path.name} gives {section} as a value, not a section")
         missing = sorted(keys - set(table[section]))
         extra = sorted(set(table[section]) - keys)
         if missing or extra:
-            raise WindowsError(f"{path.name} [{section}] lacks {missing} or has unknown keys {extra}")
+            raise WindowsError(f"{path.name} [{section}] lacks {missing} or has unknown keys {extra}, run make windows")
+
+
+def window_integer(table, section, key, path):
+    """Return one whole number of the windows file."""
+    value = table[section][key]
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise WindowsError(f"{path.name} gives [{section}] {key} as {value!r}, not a whole number")
+    return value
+
+
+def check_bounds(windows, path):
+    """Refuse reading bounds whose parts disagree or that leave no room for a good part."""
+    # Check sums against parts
+    if abs(windows.off_spread_low_v - windows.off_margin_v - windows.off_low_v) > SUM_TOLERANCE:
+        raise WindowsError(f"{path.name} gives a tone-off low bound of {windows.off_low_v} V, not the spread's low end less the margin")
+    if abs(windows.off_spread_high_v + windows.off_margin_v - windows.off_high_v) > SUM_TOLERANCE:
+        raise WindowsError(f"{path.name} gives a tone-off high bound of {windows.off_high_v} V, not the spread's high end plus the margin")
+    if abs(windows.gain_highest_db + windows.gain_margin_db - windows.gain_high_db) > SUM_TOLERANCE:
+        raise WindowsError(f"{path.name} gives a gain bound of {windows.gain_high_db} dB, not the highest run's gain plus the margin")
+    if windows.off_margin_v < 0 or windows.gain_margin_db < 0:
+        raise WindowsError(f"{path.name} gives a negative margin on the tone-off level or the gain")
+    # Refuse bounds that take a grounded pin or pass no part
+    if not 0 < windows.off_low_v < windows.off_high_v:
+        raise WindowsError(f"{path.name} bounds the tone-off level from {windows.off_low_v} to {windows.off_high_v} V")
+    if not windows.gain_high_db > windows.threshold_db:
+        raise WindowsError(f"{path.name} bounds the corrected gain at {windows.gain_high_db} dB, not above the {windows.threshold_db} dB threshold")
 
 
 def check_windows(windows, path):
@@ -122,6 +177,16 @@ def check_windows(windows, path):
     threshold = windows.limit_db + windows.remaining_error_db + windows.slope_db
     if abs(threshold - windows.threshold_db) > SUM_TOLERANCE:
         raise WindowsError(f"{path.name} gives a threshold of {windows.threshold_db} dB, not its parts' sum {threshold} dB")
+    check_bounds(windows, path)
+    # Check the draw and its margin
+    if windows.seed == CI_SEED:
+        raise WindowsError(f"{path.name} was derived from seed {windows.seed}, the draw that tester_accepts judges")
+    if windows.samples < 2:
+        raise WindowsError(f"{path.name} gives a draw of {windows.samples} seeds, too few for a sigma")
+    if windows.sigmas < LEAST_SIGMAS or windows.sigma_ua < 0:
+        raise WindowsError(f"{path.name} widens the imon window by {windows.sigmas:g} sigma of {windows.sigma_ua} uA, not {LEAST_SIGMAS:g} or more")
+    if abs(windows.sigmas * windows.sigma_ua - windows.margin_ua) > SUM_TOLERANCE:
+        raise WindowsError(f"{path.name} gives an imon margin of {windows.margin_ua} uA, not {windows.sigmas:g} times its sigma")
     if abs(windows.spread_low_ua - windows.margin_ua - windows.imon_low_ua) > SUM_TOLERANCE:
         raise WindowsError(f"{path.name} gives an imon low edge of {windows.imon_low_ua} uA, not the spread's low end less the margin")
     if abs(windows.spread_high_ua + windows.margin_ua - windows.imon_high_ua) > SUM_TOLERANCE:
@@ -165,7 +230,7 @@ def load_windows(path=None):
         raise WindowsError(f"{path.name} gives a {form} fit {coefficients!r}, not {FORMS[form]} coefficients")
     if not all(is_number(value) and math.isfinite(value) for value in coefficients):
         raise WindowsError(f"{path.name} gives fit coefficients {coefficients!r} that are not all finite numbers")
-    for section, key in (("gain", "remaining_error_run"), ("gain", "slope_run")):
+    for section, key in RUN_KEYS:
         if not isinstance(table[section][key], str) or not table[section][key]:
             raise WindowsError(f"{path.name} gives [{section}] {key} as {table[section][key]!r}, not a run name")
     # Check the tone power
@@ -184,10 +249,28 @@ def load_windows(path=None):
         slope_db=window_number(table, "gain", "slope_db", path),
         slope_run=table["gain"]["slope_run"],
         threshold_db=window_number(table, "gain", "threshold_db", path),
+        seed=window_integer(table, "draw", "seed", path),
+        samples=window_integer(table, "draw", "samples", path),
+        off_spread_low_v=window_number(table, "bounds", "off_spread_low_v", path),
+        off_spread_low_run=table["bounds"]["off_spread_low_run"],
+        off_spread_high_v=window_number(table, "bounds", "off_spread_high_v", path),
+        off_spread_high_run=table["bounds"]["off_spread_high_run"],
+        off_margin_v=window_number(table, "bounds", "off_margin_v", path),
+        off_low_v=window_number(table, "bounds", "off_low_v", path),
+        off_high_v=window_number(table, "bounds", "off_high_v", path),
+        gain_highest_db=window_number(table, "bounds", "gain_highest_db", path),
+        gain_highest_run=table["bounds"]["gain_highest_run"],
+        gain_margin_db=window_number(table, "bounds", "gain_margin_db", path),
+        gain_high_db=window_number(table, "bounds", "gain_high_db", path),
         nominal_ua=window_number(table, "imon", "nominal_ua", path),
+        sigmas=window_number(table, "imon", "sigmas", path),
+        sigma_ua=window_number(table, "imon", "sigma_ua", path),
+        sigma_run=table["imon"]["sigma_run"],
         margin_ua=window_number(table, "imon", "margin_ua", path),
         spread_low_ua=window_number(table, "imon", "spread_low_ua", path),
+        spread_low_run=table["imon"]["spread_low_run"],
         spread_high_ua=window_number(table, "imon", "spread_high_ua", path),
+        spread_high_run=table["imon"]["spread_high_run"],
         imon_low_ua=window_number(table, "imon", "low_ua", path),
         imon_high_ua=window_number(table, "imon", "high_ua", path),
     )
@@ -234,14 +317,27 @@ def imon_reasons(imon_ua, windows):
     return []
 
 
+def check_calibration(calibration_db, windows):
+    """Refuse a calibration constant other than the one the windows were derived at."""
+    if abs(calibration_db - windows.calibration_db) > CALIBRATION_TOLERANCE:
+        raise WindowsError(f"the calibration is {calibration_db:.4f} dB but the windows were derived at {windows.calibration_db:.4f} dB, run make windows")
+
+
 def judge(off_v, on_v, imon_ua, temperature_c, windows, calibration_db):
     """Return the verdict on one part from its detector readings, replica current and test temperature."""
+    # Refuse stale windows before any reading
+    check_calibration(calibration_db, windows)
     # Check each reading
     off_v = reading(off_v, "tone-off det_out", "V")
     on_v = reading(on_v, "tone-on det_out", "V")
     imon_ua = reading(imon_ua, "imon", "uA")
     temperature_c = reading(temperature_c, "temperature", "C")
     # Refuse impossible readings
+    if not windows.off_low_v <= off_v <= windows.off_high_v:
+        raise InputError(
+            f"the tone-off det_out reading {off_v:.6g} V lies outside {windows.off_low_v:.4f} to {windows.off_high_v:.4f} V, the corner runs' spread "
+            f"widened by {windows.off_margin_v:g} V, so no good part gives it (a reading in mV, or a pin at a rail?)"
+        )
     step = on_v - off_v
     if not step > 0:
         raise InputError(f"the detector step is {step * 1e3:.6g} mV, not positive (tone on must read above tone off)")
@@ -253,10 +349,13 @@ def judge(off_v, on_v, imon_ua, temperature_c, windows, calibration_db):
     gain = float(gain_read_db(step, calibration_db, PIN_DBM))
     correction = windows.error_db(temperature_c)
     corrected = gain - correction
+    if corrected > windows.gain_high_db:
+        raise InputError(
+            f"the corrected gain {corrected:.4f} dB lies over {windows.gain_high_db:.4f} dB, the highest run's {windows.gain_highest_db:.4f} dB "
+            f"({windows.gain_highest_run}) and {windows.gain_margin_db:g} dB, so no good part gives it (a reading in mV, or a pin at a rail?)"
+        )
     # Collect each failed window
     reasons = []
-    if abs(calibration_db - windows.calibration_db) > CALIBRATION_TOLERANCE:
-        reasons.append(f"the calibration is {calibration_db:.4f} dB but the windows were derived at {windows.calibration_db:.4f} dB, run make windows")
     if corrected < windows.threshold_db:
         reasons.append(f"the corrected gain {corrected:.4f} dB is under the {windows.threshold_db:.4f} dB threshold")
     reasons += imon_reasons(imon_ua, windows)
@@ -273,6 +372,7 @@ def describe(verdict, windows):
         f"corrected gain {verdict.corrected_db:.4f} dB",
         f"gain window at least {windows.threshold_db:.4f} dB, the {windows.limit_db:g} dB limit, {windows.remaining_error_db:.4f} dB remaining error and {windows.slope_db:.4f} dB in-band slope",
         f"imon {verdict.imon_ua:.6g} uA, window {windows.imon_low_ua:.4f} to {windows.imon_high_ua:.4f} uA",
+        f"readings taken from a tone-off det_out of {windows.off_low_v:.4f} to {windows.off_high_v:.4f} V and a corrected gain up to {windows.gain_high_db:.4f} dB",
     ]
     # End with the verdict
     if verdict.passed:

@@ -1,10 +1,12 @@
 """Tester procedure tests."""
 
 import math
+import shutil
 
 import numpy as np
 import pytest
 
+from measure import detector
 from measure.report import MeasureError
 from test_measure_files import write_settings, write_wrdata
 from tester import __main__ as command
@@ -92,11 +94,10 @@ def test_replica_ratio_rejected(windows, calibration, factor):
 
 
 def test_stale_calibration_fails(windows, calibration):
-    print("judging a good part with a calibration the windows were not derived at")
+    print("judging a good part with a calibration the windows were not derived at, which must stop as an error")
     off, on = part_readings(12.0, 27.0, windows, calibration + 0.5)
-    verdict = procedure.judge(off, on, NOMINAL_UA, 27.0, windows, calibration + 0.5)
-    assert not verdict.passed
-    assert "run make windows" in verdict.reasons[0]
+    with pytest.raises(procedure.WindowsError, match="run make windows"):
+        procedure.judge(off, on, NOMINAL_UA, 27.0, windows, calibration + 0.5)
 
 
 # Bad readings
@@ -164,6 +165,12 @@ def test_command_pass_and_fail(windows, calibration, capsys):
         (["--off", "0.34", "--on", "inf", "--imon-ua", "38", "--temp", "27"], "not a number"),
         (["--off", "0.34", "--on", "0,35", "--imon-ua", "38", "--temp", "27"], "not a number"),
         (["--off", "0.34", "--on", "0.35", "--imon-ua", "38", "--temp", "hot"], "not a number"),
+        (["--off", "309.127", "--on", "310.686", "--imon-ua", "38", "--temp", "27"], "tone-off det_out reading 309.127 V lies outside"),
+        (["--off", "1.8", "--on", "1.8015", "--imon-ua", "38", "--temp", "27"], "tone-off det_out reading 1.8 V lies outside"),
+        (["--off", "0.309127", "--on", "1.8", "--imon-ua", "38", "--temp", "27"], "so no good part gives it"),
+        (["--off", "-0.309127", "--on", "-0.307568", "--imon-ua", "38", "--temp", "27"], "tone-off det_out reading -0.309127 V lies outside"),
+        (["--off", "0.34", "--off", "0.34", "--on", "0.35", "--imon-ua", "38", "--temp", "27"], "--off: is given more than once"),
+        (["--of", "0.34", "--on", "0.35", "--imon-ua", "38", "--temp", "27"], "required: --off"),
     ],
 )
 def test_command_bad_input(arguments, reason, capsys):
@@ -178,6 +185,19 @@ def test_command_bad_input(arguments, reason, capsys):
 def committed_text():
     """Return the committed windows file's text."""
     return procedure.WINDOWS_FILE.read_text()
+
+
+@pytest.fixture(scope="module")
+def derived(tmp_path_factory):
+    """Return the path of windows that derive.py wrote from hand-made runs, with a calibration file of their constant."""
+    root = tmp_path_factory.mktemp("derived")
+    sources = hand_made_runs(root)
+    path = root / "windows.toml"
+    derive.write_windows(derive_hand_made(sources), sources, path)
+    calibration = root / "detector_calibration.spice"
+    calibration.write_text(f"* hand-made calibration\n.param calibration_db = {CALIBRATION_DB}\n")
+    print(f"derived windows from hand-made runs into {path}")
+    return path, calibration
 
 
 def garble(text, old, new):
@@ -205,20 +225,32 @@ WINDOWS_FAULTS = {
     "missing section": (lambda text: garble(text, "[reading]\n", "[reading_old]\n"), "lacks sections"),
     "threshold edited": (lambda text: garble(text, line_of(text, "threshold_db"), "threshold_db = 7.5"), "parts' sum"),
     "window that passes 2x": (
-        lambda text: garble(garble(text, line_of(text, "high_ua"), "high_ua = 80.0"), line_of(text, "spread_high_ua"), "spread_high_ua = 76.2"),
+        lambda text: garble(garble(text, line_of(text, "high_ua"), "high_ua = 80.0"), line_of(text, "spread_high_ua"),
+                            f"spread_high_ua = {80.0 - float(line_of(text, 'margin_ua').split(' = ')[1])!r}"),
         "2 times its ratio",
     ),
     "quadratic with two coefficients": (lambda text: garble(text, 'form = "linear"', 'form = "quadratic"'), "not 3 coefficients"),
     "another tone power": (lambda text: garble(text, "pin_dbm = -30.0", "pin_dbm = -20.0"), "not the tester's"),
+    "CI's draw": (lambda text: garble(text, line_of(text, "seed"), "seed = 0"), "the draw that tester_accepts judges"),
+    "seed as a float": (lambda text: garble(text, line_of(text, "seed"), "seed = 2027.0"), "not a whole number"),
+    "gain bound edited": (lambda text: garble(text, line_of(text, "gain_high_db"), "gain_high_db = 40.0"), "gain bound"),
+    "tone-off bound edited": (lambda text: garble(text, line_of(text, "off_high_v"), "off_high_v = 2.0"), "tone-off high bound"),
+    "tone-off bound at zero": (
+        lambda text: garble(garble(text, line_of(text, "off_spread_low_v"), "off_spread_low_v = 0.1"), line_of(text, "off_low_v"), "off_low_v = 0.0"),
+        "bounds the tone-off level",
+    ),
+    "three sigma": (lambda text: garble(text, line_of(text, "sigmas"), "sigmas = 3.0"), "not 5 or more"),
+    "margin not its sigmas": (lambda text: garble(text, line_of(text, "sigma_ua"), "sigma_ua = 0.5"), "times its sigma"),
+    "edge with no run": (lambda text: garble(text, line_of(text, "gain_highest_run"), 'gain_highest_run = ""'), "not a run name"),
 }
 
 
 @pytest.mark.parametrize("fault", list(WINDOWS_FAULTS))
-def test_broken_windows_refused(tmp_path, fault):
-    print(f"reading a windows file with a fault, {fault}")
+def test_broken_windows_refused(tmp_path, derived, fault):
+    print(f"reading windows derived from hand-made runs with a fault, {fault}")
     change, reason = WINDOWS_FAULTS[fault]
     path = tmp_path / "windows.toml"
-    path.write_text(change(committed_text()))
+    path.write_text(change(derived[0].read_text()))
     with pytest.raises(procedure.WindowsError, match=reason):
         procedure.load_windows(path)
 
@@ -258,27 +290,57 @@ def test_committed_header(windows):
     assert "generated by tester/derive.py" in lines[0] and "Do not edit" in lines[0]
     assert any("commit" in line for line in lines[1:6])
     assert windows.form == "linear" and len(windows.coefficients_db) == 2
+    print(f"checking the committed windows come from draw {windows.seed}, not the draw that tester_accepts judges")
+    assert windows.seed != procedure.CI_SEED
+    assert any(f"--seed {windows.seed}" in line for line in lines[1:8])
 
 
 # Derivation on hand-made runs
 
 CORNERS = {"cold": -40.0, "typical": 27.0, "hot": 85.0}
 ERROR_CONSTANT, ERROR_SLOPE = 0.5, -0.01
+# Tone-off level and replica current of each corner
+CORNER_OFF_V = {"cold": 0.30, "typical": 0.34, "hot": 0.36}
+CORNER_REPLICA_UA = {"cold": 36.0, "typical": 38.0, "hot": 41.0}
+# Seeds as (reading error off the line, replica current, tone-off level)
+SEEDS = ((0.05, 37.0, 0.341), (-0.02, 39.0, 0.339), (0.0, 37.0, 0.340), (0.0, 39.0, 0.340))
+# The detector bench's own replica current, which the windows must not take
+DETECTOR_REPLICA_UA = 99.0
 
 
-def write_detector_run(folder, temperature, s21_db, error_db, replica_ua):
+def seed_name(sample):
+    """Return the run name of one sample of the windows' draw."""
+    return f"typical_sample_{derive.sample_number(derive.SEED, sample)}"
+
+
+def run_deck(folder, temperature, seed):
+    """Write the run.sp header that signoff writes, with its seed and temperature."""
+    (folder / "run.sp").write_text(f"* hand-made run\n.option seed={seed} reltol=1e-4\n.temp {temperature:g}\n.end\n")
+
+
+def write_detector_run(folder, temperature, s21_db, error_db, off_v=OFF_V, seed=1):
     """Write one detector run whose gain reading is s21_db + error_db."""
     folder.mkdir(parents=True)
     reading = s21_db + error_db
     step = step_for(reading, CALIBRATION_DB)
     time = np.linspace(0.0, 400e-9, 801)
-    write_wrdata(folder / "detector.dat", "time", time, [("v(det_out)", np.where(time < 200e-9, OFF_V, OFF_V + step))])
+    write_wrdata(folder / "detector.dat", "time", time, [("v(det_out)", np.where(time < 200e-9, off_v, off_v + step))])
     settings = {"off_start": "40e-9", "off_end": "110e-9", "on_start": "270e-9", "on_end": "350e-9", "pin_dbm": "-30",
                 "s21_db": repr(s21_db), "calibration_db": repr(CALIBRATION_DB)}
     write_settings(folder / "detector.txt", settings)
-    (folder / "run.sp").write_text(f"* hand-made run\n.temp {temperature:g}\n.end\n")
-    (folder / "run.log").write_text(f"replica_ua = {replica_ua!r}\n")
+    run_deck(folder, temperature, seed)
+    (folder / "run.log").write_text(f"replica_ua = {DETECTOR_REPLICA_UA!r}\n")
     (folder / "post.log").write_text(f"gain_read_db = {reading:.6g}\n")
+
+
+def write_replica_run(folder, temperature, replica_ua, seed=1):
+    """Write one replica run that prints its figures on run.log and the tester's imon check on post.log."""
+    folder.mkdir(parents=True)
+    run_deck(folder, temperature, seed)
+    core_ma = 3.8
+    error_pct = (replica_ua / (core_ma * 10.0) - 1.0) * 100.0
+    (folder / "run.log").write_text(f"replica_ua = {replica_ua!r}\ncore_ma = {core_ma!r}\nreplica_error_pct = {error_pct!r}\n")
+    (folder / "post.log").write_text("imon_pass = 1\n")
 
 
 def write_sparam_run(folder, band_db):
@@ -291,29 +353,35 @@ def write_sparam_run(folder, band_db):
     (folder / "post.log").write_text(f"s21_min_db = {min(band_db[1:5]):.6g}\n")
 
 
-def hand_made_runs(root, seeds=(("1", 0.05, 30.0), ("2", -0.02, 45.0))):
-    """Write corners on the line error = 0.5 - 0.01 T, two seeds off it, and sweeps with known slopes."""
-    spec = root / "spec"
+def hand_made_runs(root, seeds=SEEDS, corner_replica=None):
+    """Write corners on the line error = 0.5 - 0.01 T, a draw of seeds off it, and sweeps with known slopes."""
+    corners = root / "corners" / "spec"
+    draw = root / "draw" / "spec"
+    replica = dict(CORNER_REPLICA_UA, **(corner_replica or {}))
     for name, temperature in CORNERS.items():
-        write_detector_run(spec / "detector" / name, temperature, 12.0, ERROR_CONSTANT + ERROR_SLOPE * temperature, 38.0)
-    for number, offset, replica in seeds:
+        write_detector_run(corners / "detector" / name, temperature, 12.0, ERROR_CONSTANT + ERROR_SLOPE * temperature, CORNER_OFF_V[name])
+        write_replica_run(corners / "replica" / name, temperature, replica[name])
+    for sample, (offset, current, off) in enumerate(seeds, start=1):
         error = ERROR_CONSTANT + ERROR_SLOPE * 27.0 + offset
-        write_detector_run(spec / "detector" / f"typical_sample_{number}", 27.0, 12.5, error, replica)
+        number = derive.sample_number(derive.SEED, sample)
+        write_detector_run(draw / "detector" / seed_name(sample), 27.0, 12.5, error, off, seed=number)
+        write_replica_run(draw / "replica" / seed_name(sample), 27.0, current, seed=number)
     # Give cold the worst slope, 12.0 dB at 2.45 GHz against 11.6 dB at the upper band edge
-    write_sparam_run(spec / "sparam" / "cold", [11.0, 11.9, 11.95, 12.0, 11.6, 10.0])
-    write_sparam_run(spec / "sparam" / "typical", [11.0, 12.1, 12.15, 12.2, 12.0, 10.0])
-    write_sparam_run(spec / "sparam" / "hot", [11.0, 11.8, 11.85, 11.9, 11.75, 10.0])
-    return [(spec, "0123abc", "2026-12-24")]
+    write_sparam_run(corners / "sparam" / "cold", [11.0, 11.9, 11.95, 12.0, 11.6, 10.0])
+    write_sparam_run(corners / "sparam" / "typical", [11.0, 12.1, 12.15, 12.2, 12.0, 10.0])
+    write_sparam_run(corners / "sparam" / "hot", [11.0, 11.8, 11.85, 11.9, 11.75, 10.0])
+    return [(corners, "0123abc", "2026-12-24"), (draw, "0123abc", "2026-12-24")]
 
 
-def derive_hand_made(sources, samples=2):
+def derive_hand_made(sources, samples=len(SEEDS), seed=derive.SEED):
     """Run the derivation on hand-made runs."""
-    return derive.derive(sources, CORNERS, "typical", samples, 8.0, CALIBRATION_DB)
+    return derive.derive(sources, CORNERS, "typical", samples, seed, 8.0, CALIBRATION_DB)
 
 
 def test_derivation_hand_worked(tmp_path):
     print("deriving windows from hand-made runs on a known line, with known slopes and currents")
-    values = derive_hand_made(hand_made_runs(tmp_path))
+    sources = hand_made_runs(tmp_path)
+    values = derive_hand_made(sources)
     print(values)
     # Fit through the three corners on the line
     assert values["temperature"]["form"] == "linear"
@@ -321,54 +389,117 @@ def test_derivation_hand_worked(tmp_path):
     assert (values["temperature"]["low_c"], values["temperature"]["high_c"]) == (-40.0, 85.0)
     # Take the seed 0.05 dB off the line as the worst remaining error, and cold's 0.4 dB slope
     assert values["gain"]["remaining_error_db"] == pytest.approx(0.05, abs=1e-5)
-    assert values["gain"]["remaining_error_run"] == "typical_sample_1"
+    assert values["gain"]["remaining_error_run"] == seed_name(1)
     assert values["gain"]["slope_db"] == pytest.approx(0.4, abs=1e-6)
     assert values["gain"]["slope_run"] == "cold"
     assert values["gain"]["threshold_db"] == pytest.approx(8.45, abs=1e-5)
-    # Widen the 30 to 45 uA spread by 3.8 uA
-    assert values["imon"]["low_ua"] == pytest.approx(26.2, abs=1e-12)
-    assert values["imon"]["high_ua"] == pytest.approx(48.8, abs=1e-12)
+    # Name the draw
+    assert values["draw"] == {"seed": 2027, "samples": 4}
+    # Bound the tone-off level 0.1 V beyond cold's 0.30 V and hot's 0.36 V
+    bounds = values["bounds"]
+    assert (bounds["off_spread_low_run"], bounds["off_spread_high_run"]) == ("cold", "hot")
+    assert (bounds["off_low_v"], bounds["off_high_v"]) == (pytest.approx(0.20, abs=1e-9), pytest.approx(0.46, abs=1e-9))
+    # Bound the corrected gain 3 dB over the first seed's 12.55 dB
+    assert bounds["gain_highest_run"] == seed_name(1)
+    assert bounds["gain_highest_db"] == pytest.approx(12.55, abs=1e-5)
+    assert bounds["gain_high_db"] == pytest.approx(15.55, abs=1e-5)
+    # Widen the corners' 36 to 41 uA by five sigma of the seeds, sqrt(4 / 3) uA, and never take the detector's 99 uA
+    sigma = math.sqrt(4.0 / 3.0)
+    imon = values["imon"]
+    assert imon["sigma_ua"] == pytest.approx(sigma, abs=1e-12)
+    assert imon["margin_ua"] == pytest.approx(5.0 * sigma, abs=1e-12)
+    assert (imon["spread_low_run"], imon["spread_high_run"]) == ("cold", "hot")
+    assert imon["sigma_run"] == f"{seed_name(1)} to {seed_name(4)}, draw 2027"
+    assert imon["low_ua"] == pytest.approx(36.0 - 5.0 * sigma, abs=1e-12)
+    assert imon["high_ua"] == pytest.approx(41.0 + 5.0 * sigma, abs=1e-12)
     # Write the file and read it back with the procedure
     path = tmp_path / "windows.toml"
-    derive.write_windows(values, [(tmp_path / "spec", "0123abc", "2026-12-24")], path)
+    derive.write_windows(values, sources, path)
     text = path.read_text()
     assert "generated by tester/derive.py" in text.splitlines()[0]
-    assert f"{tmp_path / 'spec'}, commit 0123abc, 2026-12-24" in text
+    assert f"{tmp_path / 'corners' / 'spec'}, commit 0123abc, 2026-12-24" in text
+    assert "draw 2027 (signoff sim --seed 2027)" in text
     windows = procedure.load_windows(path)
     assert windows.threshold_db == pytest.approx(8.45, abs=1e-5)
     assert windows.error_db(27.0) == pytest.approx(0.23, abs=1e-5)
+    assert windows.seed == 2027 and windows.gain_high_db == pytest.approx(15.55, abs=1e-5)
 
 
 def test_fit_through_known_points():
     print("fitting a line through (-40, 0.9), (27, 0.23) and (85, -0.35) with a point on each side of it")
-    runs = [derive.DetectorRun(f"run{index}", None, temperature, CALIBRATION_DB, 0.0, error, 38.0)
+    runs = [derive.DetectorRun(f"run{index}", None, temperature, CALIBRATION_DB, 0.0, error, OFF_V)
             for index, (temperature, error) in enumerate([(-40, 1.0), (-40, 0.8), (27, 0.23), (85, -0.35)])]
     assert derive.fit_temperature(runs) == pytest.approx((0.5, -0.01), abs=1e-12)
 
 
-@pytest.mark.parametrize("replica, factor", [(73.0, "2"), (22.0, "0.5")])
-def test_derivation_refuses_window_passing_fault(tmp_path, replica, factor):
-    print(f"deriving windows with a seed at {replica} uA, which would widen the window over {factor} times the ratio")
-    sources = hand_made_runs(tmp_path, seeds=(("1", 0.0, 38.0), ("2", 0.0, replica)))
+@pytest.mark.parametrize("corner, replica, factor", [("hot", 73.0, "2"), ("cold", 22.0, "0.5")])
+def test_derivation_refuses_window_passing_fault(tmp_path, corner, replica, factor):
+    print(f"deriving windows with {corner} at {replica} uA, which would widen the window over {factor} times the ratio")
+    sources = hand_made_runs(tmp_path, corner_replica={corner: replica})
     with pytest.raises(derive.DeriveError, match=f"pass a replica at {factor} times its ratio"):
         derive_hand_made(sources)
 
 
+def test_derivation_refuses_wide_draw(tmp_path):
+    print("deriving windows from a draw whose sigma widens the imon window over twice the ratio")
+    seeds = ((0.0, 30.0, 0.34), (0.0, 46.0, 0.34), (0.0, 30.0, 0.34), (0.0, 46.0, 0.34))
+    with pytest.raises(derive.DeriveError, match="pass a replica at"):
+        derive_hand_made(hand_made_runs(tmp_path, seeds=seeds))
+
+
+def test_derivation_refuses_narrow_off_margin(tmp_path):
+    print("deriving windows from a draw whose tone-off levels spread wider than the 0.1 V margin allows")
+    seeds = ((0.0, 37.0, 0.30), (0.0, 39.0, 0.38), (0.0, 37.0, 0.30), (0.0, 39.0, 0.38))
+    with pytest.raises(derive.DeriveError, match="tone-off margin"):
+        derive_hand_made(hand_made_runs(tmp_path, seeds=seeds))
+
+
+def test_derivation_refuses_ci_draw(tmp_path):
+    print("deriving windows from the default draw, the one that tester_accepts judges")
+    with pytest.raises(derive.DeriveError, match="the draw that tester_accepts judges"):
+        derive_hand_made(hand_made_runs(tmp_path), seed=0)
+
+
+def test_derivation_takes_tester_refusal(tmp_path):
+    print("deriving windows from a corner whose post refused the old windows, as every run does after make calibrate")
+    sources = hand_made_runs(tmp_path)
+    refusal = f"detector.dat: tone off mean 0.3 V\nError: {detector.REFUSAL}: the calibration is 10.9000 dB but the windows were derived at 10.8020 dB\n"
+    (sources[0][0] / "detector" / "cold" / "post.log").write_text(refusal)
+    (sources[0][0] / "replica" / "cold" / "post.log").write_text(f"Error: {detector.REFUSAL}: windows.toml lacks sections ['bounds', 'draw']\n")
+    values = derive_hand_made(sources)
+    assert values["gain"]["threshold_db"] == pytest.approx(8.45, abs=1e-5)
+
+
+def remove(path):
+    """Remove a folder of hand-made runs."""
+    shutil.rmtree(path)
+
+
 RUN_FAULTS = {
-    "missing folder": (lambda spec: None, "does not exist"),
-    "missing corner": (lambda spec: __import__("shutil").rmtree(spec / "detector" / "hot"), "no run folder holds detector/hot"),
-    "missing seed": (lambda spec: __import__("shutil").rmtree(spec / "detector" / "typical_sample_2"), "typical_sample_2"),
-    "missing sweep": (lambda spec: (spec / "sparam" / "cold" / "sparam.dat").unlink(), "sparam.dat is missing"),
-    "missing post.log": (lambda spec: (spec / "detector" / "cold" / "post.log").unlink(), "post.log is missing"),
-    "missing run.sp": (lambda spec: (spec / "detector" / "hot" / "run.sp").unlink(), "run.sp is missing"),
-    "garbled replica": (lambda spec: (spec / "detector" / "hot" / "run.log").write_text("replica_ua = 3x8\n"), "not a number"),
-    "replica printed twice": (lambda spec: (spec / "detector" / "hot" / "run.log").write_text("replica_ua = 38\nreplica_ua = 38\n"), "2 times"),
-    "garbled S21": (lambda spec: (spec / "detector" / "hot" / "detector.txt").write_text(
+    "missing folder": (lambda spec, draw: None, "does not exist"),
+    "missing corner": (lambda spec, draw: remove(spec / "detector" / "hot"), "no run folder holds detector/hot"),
+    "missing seed": (lambda spec, draw: remove(draw / "detector" / seed_name(2)), seed_name(2)),
+    "missing sweep": (lambda spec, draw: (spec / "sparam" / "cold" / "sparam.dat").unlink(), "sparam.dat is missing"),
+    "missing post.log": (lambda spec, draw: (spec / "detector" / "cold" / "post.log").unlink(), "post.log is missing"),
+    "missing run.sp": (lambda spec, draw: (spec / "detector" / "hot" / "run.sp").unlink(), "run.sp is missing"),
+    "garbled replica": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("replica_ua = 3x8\n"), "not a number"),
+    "replica printed twice": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("replica_ua = 38\nreplica_ua = 38\n"), "2 times"),
+    "garbled S21": (lambda spec, draw: (spec / "detector" / "hot" / "detector.txt").write_text(
         (spec / "detector" / "hot" / "detector.txt").read_text().replace("s21_db 12.0", "s21_db twelve")), "not a key and a number"),
-    "stale post.log": (lambda spec: (spec / "detector" / "cold" / "post.log").write_text("gain_read_db = 11.5\n"), "printed a gain reading"),
-    "wrong temperature": (lambda spec: (spec / "detector" / "hot" / "run.sp").write_text(".temp 25\n"), "ran at 25 C"),
-    "garbled temperature": (lambda spec: (spec / "detector" / "hot" / "run.sp").write_text(".temp warm\n"), "not a number"),
-    "garbled sweep": (lambda spec: (spec / "sparam" / "hot" / "sparam.dat").write_text(" frequency S_2_1 S_2_1\n 2.45e9 1 x\n"), "not a number"),
+    "stale post.log": (lambda spec, draw: (spec / "detector" / "cold" / "post.log").write_text("gain_read_db = 11.5\n"), "printed a gain reading"),
+    "wrong temperature": (lambda spec, draw: (spec / "detector" / "hot" / "run.sp").write_text(".temp 25\n"), "ran at 25 C"),
+    "garbled temperature": (lambda spec, draw: (spec / "detector" / "hot" / "run.sp").write_text(".temp warm\n"), "not a number"),
+    "garbled sweep": (lambda spec, draw: (spec / "sparam" / "hot" / "sparam.dat").write_text(" frequency S_2_1 S_2_1\n 2.45e9 1 x\n"), "not a number"),
+    "post failed otherwise": (lambda spec, draw: (spec / "detector" / "cold" / "post.log").write_text("Error: the detector is not settled\n"), "0 times"),
+    "missing replica corner": (lambda spec, draw: remove(spec / "replica" / "cold"), "no run folder holds replica/cold"),
+    "missing replica seed": (lambda spec, draw: remove(draw / "replica" / seed_name(3)), f"replica/{seed_name(3)}"),
+    "replica deck faulted": (lambda spec, draw: (spec / "replica" / "hot" / "post.log").unlink(), "post.log is missing"),
+    "replica printed nowhere": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("core_ma = 3.8\n"), "in neither run.log nor post.log"),
+    "replica logs disagree": (lambda spec, draw: (spec / "replica" / "hot" / "post.log").write_text("replica_ua = 39.0\n"), "in run.log and"),
+    "replica negative": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("replica_ua = -41.0\n"), "not positive"),
+    "replica at the wrong temperature": (lambda spec, draw: run_deck(spec / "replica" / "hot", 27.0, 1), "ran at 27 C"),
+    "replica post failed": (lambda spec, draw: (spec / "replica" / "hot" / "post.log").write_text("Error: the replica has not settled\n"), "not the tester's refusal"),
+    "seed of another draw": (lambda spec, draw: run_deck(draw / "replica" / seed_name(2), 27.0, 2), "ran with seed 2, not"),
 }
 
 
@@ -380,7 +511,7 @@ def test_derivation_refuses_broken_runs(tmp_path, fault):
     if fault == "missing folder":
         sources.append((tmp_path / "absent", "0123abc", "2026-12-24"))
     else:
-        change(sources[0][0])
+        change(sources[0][0], sources[1][0])
     with pytest.raises((derive.DeriveError, MeasureError), match=reason):
         derive_hand_made(sources)
 
@@ -388,10 +519,10 @@ def test_derivation_refuses_broken_runs(tmp_path, fault):
 def test_derivation_refuses_disagreeing_duplicates(tmp_path):
     print("deriving windows from two folders whose runs of cold disagree")
     sources = hand_made_runs(tmp_path / "first") + hand_made_runs(tmp_path / "second")
-    write_settings(sources[1][0] / "detector" / "cold" / "detector.txt", {
+    write_settings(sources[2][0] / "detector" / "cold" / "detector.txt", {
         "off_start": "40e-9", "off_end": "110e-9", "on_start": "270e-9", "on_end": "350e-9", "pin_dbm": "-30",
         "s21_db": "12.1", "calibration_db": repr(CALIBRATION_DB)})
-    (sources[1][0] / "detector" / "cold" / "post.log").write_text(f"gain_read_db = {12.0 + ERROR_CONSTANT - 40 * ERROR_SLOPE:.6g}\n")
+    (sources[2][0] / "detector" / "cold" / "post.log").write_text(f"gain_read_db = {12.0 + ERROR_CONSTANT - 40 * ERROR_SLOPE:.6g}\n")
     with pytest.raises(derive.DeriveError, match="disagree on s21_db"):
         derive_hand_made(sources)
 
@@ -399,7 +530,7 @@ def test_derivation_refuses_disagreeing_duplicates(tmp_path):
 def test_derivation_refuses_other_calibration(tmp_path):
     print("deriving windows from runs read with another calibration than the bench's")
     with pytest.raises(derive.DeriveError, match="read with calibration"):
-        derive.derive(hand_made_runs(tmp_path), CORNERS, "typical", 2, 8.0, CALIBRATION_DB + 1.0)
+        derive.derive(hand_made_runs(tmp_path), CORNERS, "typical", len(SEEDS), derive.SEED, 8.0, CALIBRATION_DB + 1.0)
 
 
 def test_generator_command_refuses_missing_folder(tmp_path, capsys):
@@ -413,7 +544,107 @@ def test_generator_command_refuses_missing_folder(tmp_path, capsys):
     assert not output.exists()
 
 
+def test_generator_lists_corners(capsys):
+    print("listing the corners that make windows runs, the locked ones, the project's crossings and design/crossings.toml's")
+    capsys.readouterr()
+    assert derive.main(["--list-corners"]) == 0
+    corners = capsys.readouterr().out.strip().split(",")
+    print(corners)
+    assert corners[:4] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert {"ff_cold_passive_high", "ss_hot_passive_low", "ff_hot_passive_low"} <= set(corners)
+    assert {"ss_cold_high_supply", "ff_hot_low_supply", "tt_passive_high"} <= set(corners)
+
+
 def test_reading_error_is_finite(windows):
     print("checking the committed fit is finite over its temperature range")
     for temperature in np.linspace(windows.low_c, windows.high_c, 11):
         assert math.isfinite(windows.error_db(temperature))
+
+
+# Readings outside the runs, judged on windows derived from hand-made runs
+
+@pytest.fixture
+def derived_command(derived, monkeypatch):
+    """Point the command at the derived windows and their calibration, and return the windows."""
+    monkeypatch.setattr(procedure, "WINDOWS_FILE", derived[0])
+    monkeypatch.setattr(procedure, "CALIBRATION_FILE", derived[1])
+    return procedure.load_windows(derived[0])
+
+
+def command_arguments(off, on, imon="38", temperature="27"):
+    """Return the command's arguments for one part."""
+    return ["--off", off, "--on", on, "--imon-ua", imon, "--temp", temperature]
+
+
+@pytest.mark.parametrize(
+    "off, on, reason",
+    [
+        ("309.127", "310.686", "tone-off det_out reading 309.127 V lies outside 0.2000 to 0.4600 V"),
+        ("1.8", "1.8015", "tone-off det_out reading 1.8 V lies outside"),
+        ("0.34", "1.8", "corrected gain 42.2328 dB lies over 15.5500 dB"),
+        ("-0.34", "-0.3384", "tone-off det_out reading -0.34 V lies outside"),
+        ("-0.3384", "-0.34", "tone-off det_out reading -0.3384 V lies outside"),
+        ("0.1999", "0.2015", "lies outside"),
+        ("0.4601", "0.4617", "lies outside"),
+    ],
+)
+def test_reading_outside_runs_refused(derived_command, capsys, off, on, reason):
+    print(f"judging a reading that no good part gives, off {off} V and on {on} V")
+    status, output = run_command(command_arguments(off, on), capsys)
+    assert status == 2 and output.startswith("Error: ") and reason in output
+    assert "PASS" not in output and "FAIL" not in output
+
+
+def test_reading_inside_bounds_judged(derived_command, capsys):
+    windows = derived_command
+    print(f"judging good readings at the tone-off bounds {windows.off_low_v:.4f} and {windows.off_high_v:.4f} V")
+    for off in (windows.off_low_v, windows.off_high_v):
+        on = off + step_for(12.0 + windows.error_db(27.0), CALIBRATION_DB)
+        status, output = run_command(command_arguments(repr(off), repr(on)), capsys)
+        assert status == 0 and output.splitlines()[-1] == "PASS"
+
+
+def test_gain_bound_edge(derived_command):
+    windows = derived_command
+    print(f"judging corrected gains at the {windows.gain_high_db:.4f} dB bound and 0.001 dB over it")
+    off, on = part_readings(windows.gain_high_db - 1e-9, 27.0, windows, CALIBRATION_DB)
+    assert procedure.judge(off, on, NOMINAL_UA, 27.0, windows, CALIBRATION_DB).passed
+    off, on = part_readings(windows.gain_high_db + 1e-3, 27.0, windows, CALIBRATION_DB)
+    with pytest.raises(procedure.InputError, match=f"over {windows.gain_high_db:.4f} dB, the highest run's 12.5500 dB \\({seed_name(1)}\\)"):
+        procedure.judge(off, on, NOMINAL_UA, 27.0, windows, CALIBRATION_DB)
+
+
+@pytest.mark.parametrize(
+    "arguments, reason",
+    [
+        (["--off", "0.34", "--off", "0.34", "--on", "0.3417", "--imon-ua", "38", "--temp", "27"], "argument --off: is given more than once"),
+        (["--off", "0.34", "--on", "0.3417", "--on", "0.3418", "--imon-ua", "38", "--temp", "27"], "argument --on: is given more than once"),
+        (["--off", "0.34", "--on", "0.3417", "--imon-ua", "38", "--temp", "27", "--temp=85"], "argument --temp: is given more than once"),
+        (["--of", "0.34", "--on", "0.3417", "--imon-ua", "38", "--temp", "27"], "required: --off"),
+        (["--off", "0.34", "--on", "0.3417", "--imon", "38", "--temp", "27"], "required: --imon-ua"),
+        (["--off", "0.34", "--on", "0.3417", "--imon-ua", "38", "--temp", "27", "--te", "27"], "unrecognized arguments: --te 27"),
+    ],
+)
+def test_command_refuses_repeated_and_abbreviated_options(derived_command, capsys, arguments, reason):
+    status, output = run_command(arguments, capsys)
+    assert status == 2 and output.startswith("Error: ") and reason in output
+    assert "PASS" not in output and "FAIL" not in output
+
+
+def test_command_stale_calibration(derived, monkeypatch, tmp_path, capsys):
+    print("running the command with a calibration constant other than the windows', which must stop with exit 2")
+    monkeypatch.setattr(procedure, "WINDOWS_FILE", derived[0])
+    calibration = tmp_path / "detector_calibration.spice"
+    calibration.write_text(f".param calibration_db = {CALIBRATION_DB + 0.5:.4f}\n")
+    monkeypatch.setattr(procedure, "CALIBRATION_FILE", calibration)
+    status, output = run_command(command_arguments("0.34", "0.3417"), capsys)
+    assert status == 2 and "Error: the calibration is 11.3193 dB but the windows were derived at 10.8193 dB, run make windows" in output
+    assert "PASS" not in output and "FAIL" not in output
+
+
+@pytest.mark.parametrize("factor, passed", [(0.5, False), (1.0, True), (2.0, False)])
+def test_imon_reasons_at_ratio(derived_command, factor, passed):
+    print(f"checking the replica's imon alone at {factor:g} times its ratio")
+    reasons = procedure.imon_reasons(factor * NOMINAL_UA, derived_command)
+    print(reasons)
+    assert (reasons == []) == passed
