@@ -119,7 +119,22 @@ It prints each step and window, then PASS (exit 0) or FAIL with every reason (ex
 | corrected gain | at least 9.064 dB | the specification's 8 dB, 0.532 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.532 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
 | imon | 32.83 to 45.81 uA | the replica's spread over the corners, the crossings and 20 seeds at tt, 36.63 to 42.01 uA, and 3.8 uA either side |
 
-The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit ef22f8e on 2026-12-24: the detector bench at every corner and over 20 seeds at tt, the sparam bench at every corner, and both benches at the six crossings of `doc/crossings.md`. The detector bench's step carries about 4 % of numerical error at its reltol of 1e-4. At ss_hot it read 0.986 mV where runs at reltol 1e-6 read 0.952 mV with a 10 ps step and 0.953 mV with 5 ps, so part of the 0.532 dB of remaining error is the bench's own. Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector. The procedure fails every part if the calibration constant differs from the one that the windows were derived with.
+The tester screens the gain and the replica's ratio. It does not screen the core current. The core current's mismatch spread, 2.6 % per sigma over 20 seeds at tt extracted (Design notes, Extracted fingers spread twice as far as the schematic), is wider than the replica can resolve.
+
+The procedure judges only readings that a good part can give. It stops with an error (exit 2), and judges no part, when:
+
+| Reading or option | Refused when |
+|---|---|
+| tone-off det_out | it lies outside the tone-off levels of the runs that made the windows, widened by 0.1 V on each side |
+| corrected gain | it lies more than 3 dB above the highest corrected gain of those runs |
+| calibration constant | it differs from the one that the windows were derived with |
+| any option | it is given twice (`--off` twice) or shortened (`--of`) |
+
+So a reading typed in mV, det_out stuck at a rail or a negative voltage is an error, never a pass. The windows file names the run that set each bound.
+
+The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit ef22f8e on 2026-12-24: the detector bench at every corner and over 20 seeds at tt, the sparam bench at every corner, and both benches at the six crossings of `doc/crossings.md`. The detector bench's step carries about 4 % of numerical error at its reltol of 1e-4. At ss_hot it read 0.986 mV where runs at reltol 1e-6 read 0.952 mV with a 10 ps step and 0.953 mV with 5 ps, so part of the 0.532 dB of remaining error is the bench's own. Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector.
+
+`make windows` now derives the windows from runs of its own, in `build/windows/`. It runs the detector, sparam and replica benches at every corner and crossing, and the detector and replica benches over 20 seeds at tt drawn with `--seed 2027`, a draw apart from the one that tester_accepts judges. The imon window then spans the replica bench's lowest and highest readings at the corners and crossings, widened on each side by five sigma of that draw, and the generator refuses a window that would pass a replica at half or twice its ratio. The figures in the table are still those of the runs of ef22f8e. That file holds no bounds and no draw, so the procedure refuses it until `make windows` writes the windows again.
 
 The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over 20 seeds at tt. The replica planted at 1:50 (the divider typed as 15 units) reads 75.2 uA at tt and fails on imon. A replica at half its ratio (the divider typed as 60 units) reads 19.6 uA at tt and 18.6 uA at ss_cold, also outside the window, in a scratch operating-point run of the whole circuit that is not kept.
 
@@ -129,7 +144,7 @@ Before the temperature correction, the calibrated reading lies within 0.04 dB of
 
 ### Limits of the test
 
-A single reading at 2.45 GHz cannot see the shape of the band. The threshold guards a part whose band slopes as the corners and crossings do (0.53 dB at most). A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times as much, and the threshold rejects it by only 0.064 dB. The tester_accepts row judges the same 20 seeds that set the imon window, so it shows that the windows and the runs agree, not a yield. Over those seeds the replica reads -4.3 to +8.7 % off core_ma / 100 (row replica_error, -10 to +10 %).
+A single reading at 2.45 GHz cannot see the shape of the band. The threshold guards a part whose band slopes as the corners and crossings do (0.53 dB at most). A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times as much, and the threshold rejects it by only 0.064 dB. In the windows of ef22f8e the tester_accepts row judges the same 20 seeds that set the imon window, so it shows that the windows and the runs agree, not a yield. Windows from `make windows` with its own draw are judged by seeds that did not make them. Over those seeds the replica reads -4.3 to +8.7 % off core_ma / 100 (row replica_error, -10 to +10 %).
 
 ## Model for system simulation
 
