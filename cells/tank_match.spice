@@ -1,9 +1,9 @@
 * LC drain tank with capacitive tap
 .subckt tank_match drain rfout vdd vss
 
-* tank inductor, 7.25 nH at a Q of 10 gives about 1.1 kohm in parallel and 42 mV of DC drop
+* tank inductor, 7.29 nH at a Q of 10 gives about 1.1 kohm in parallel and 42 mV of DC drop
 * The value centres the S21 peak near 2.442 GHz at tt on the drawn blocks, extracted.
-Xld vdd drain inductor inductance=7.25n quality=10
+Xld vdd drain inductor inductance=7.29n quality=10
 
 * tap C1 and C2 raise the 50 ohm load toward the tank's parallel resistance
 * 0.55 pF and 1.4 pF keep in-band S22 under -13 dB at tt with the detector's divider in place
