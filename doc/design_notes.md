@@ -156,3 +156,7 @@ The CI run of 16ab486 stopped the replica_ratio fault after signoff's 60 minutes
 - In the CI run of abc5876 on this machine the fault took 47 minutes and the whole run 87, with every figure as before to the datasheet's digits.
 
 Shorter tone-on windows were not taken. The meter's 10 pF sets a 32 ns time constant, and the core's bias tail still moves the reading by about 0.1 % of the step every 10 ns at 150 ns, so a shorter window would change the readings that the tester's windows were derived from.
+
+## Trial Cex of 200 fF missed S11 at ff_cold
+
+Cex was sized before the drawn gate wiring existed, so the extracted NF at tt sat 0.52 dB above the whole circuit's NFmin at the board (both from sp noise). A trial Cex of about 200 fF gave 1.96 dB at tt, but the match sweep (`make match`) showed it leaves S11 at -8.2 dB at ff_cold with Lg 5 % low, where the cap-low MIM and the fast device lift Re[Zin] over 50 ohm. A longer Lg helps there but pushes ss_hot_passive_low past -9 dB with Lg 5 % high, so the Lg tolerance, not the typical match, bounds Cex. The sweep scales its trial capacitor with the kit's MIM density, because a fixed trial value misplaced Cex by about 10 fF at the cap corners. The least NF that keeps S11 at most -9 dB at every locked corner and project crossing with Lg 5 % either way is at 247 fF with Lg unchanged at 6.1 nH. Drawn and extracted, that gives 2.14 dB at tt and a worst S11 of -9.00 dB (ff_cold, Lg 5.795 nH). The sweep ran on the 297 fF drawing, chose -40 fF, then on the 257 fF drawing chose -10 fF, so Cex is drawn at 247 fF. The tank moved to 2.4485 GHz and Ld went from 7.25 to 7.29 nH to bring the S21 peak back to 2.442 GHz at tt.
