@@ -1,11 +1,12 @@
 saddlenoise noise figure
 .include $ROOT/cells/saddlenoise.spice
 .include $ROOT/benches/package.spice
+.param lg=6.1n
 .options sparse
 
 * macro on the board
 Xdut rfin rfout vdd vss iref test_en det_out imon saddlenoise
-Xpackage board_rf rfin board_vdd vdd vss package
+Xpackage board_rf rfin board_vdd vdd vss package lg={lg}
 Vsupply board_vdd 0 {vdd}
 
 * reference current from the chip's bias generator
