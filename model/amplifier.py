@@ -4,10 +4,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.network import TwoPort, db, input_impedance, noise_factor, s_from_chain, series, shunt
+from model.network import TwoPort, db, input_impedance, noise_factor, s_from_chain, series
 
 SOURCE_OHMS = 50.0
 INDUCTOR_FREQUENCY = 2.45e9
+CENTRE = 2.45e9
+BAND = (2.400e9, 2.4835e9)
+# Put 2.45 GHz and both band edges on the model's grid, 0.5 MHz apart
+GRID = {"POINTS": "168", "START": "2.4e9", "STOP": "2.4835e9"}
 
 
 @dataclass
@@ -33,11 +37,9 @@ def gate_inductor(frequency, inductance, quality, temperature):
     return series(frequency, resistance + 2j * np.pi * frequency * inductance, temperature)
 
 
-def compose(frequency, pad, core, tank, inductance, quality, temperature):
-    """Return Lg, then the pad in shunt, then the core, then the tank, into 50 ohm."""
-    pad_admittance, pad_noise = pad
+def compose(frequency, behind_lg, inductance, quality, temperature):
+    """Return Lg followed by the joined blocks, from the board source to rfout."""
     lg = gate_inductor(frequency, inductance, quality, temperature)
-    behind_lg = shunt(frequency, pad_admittance, pad_noise) >> core >> tank
     # Divide the EMF between the source, Lg and what rfin sees
     rfin_impedance = input_impedance(behind_lg, SOURCE_OHMS)
     lg_impedance = lg.chain[:, 0, 1]

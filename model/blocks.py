@@ -9,9 +9,20 @@ import numpy as np
 
 from measure.report import MeasureError, say
 from measure.wrdata import read_wrdata
-from model.netlist import ROOT, partitions
+from model.join import Block, join
+from model.netlist import ROOT, gate_inductance, partitions
+from model.network import from_admittance
 
 DECKS = ROOT / "model" / "decks"
+# Each block deck puts its ports on these nodes against board ground, in this order
+BLOCKS = {
+    "core": ["rfin", "drain", "vdd", "vss"],
+    "tank": ["drain", "rfout", "vdd", "vss"],
+    "supply": ["vdd", "vss"],
+    "pad": ["rfin", "vdd", "vss"],
+}
+# The amplifier behind Lg, from rfin against board ground to rfout against die vss
+PORTS = [("rfin", None), ("rfout", "vss")]
 SCHEMATIC_CELLS = ["inductor", "esd_clamp", "lna_core", "bias_mirror", "tank_match", "detector", "current_replica"]
 TIMEOUT_SECONDS = 1800
 
@@ -28,6 +39,7 @@ class Corner:
         self.folder = Path(environment["SIGNOFF_DIR"])
         self.name = environment["SIGNOFF_CORNER"]
         self.temperature = float(environment["SIGNOFF_TEMP"])
+        self.inductance, self.quality, self.inductance_source = gate_inductance(environment)
         for path in (self.header, self.netlist, self.folder):
             if not path.exists():
                 raise MeasureError(f"{path} does not exist")
@@ -37,9 +49,11 @@ class Corner:
         (self.folder / "schematic.spice").write_text("\n".join(schematic))
 
 
-def compose(corner, deck, name, netlist, values):
+def compose(corner, deck, name, netlist, values, edit=None):
     """Write one run deck: the deck's title, the corner's header and a netlist, then the deck's body."""
     title, _, body = deck.read_text().partition("\n")
+    if edit is not None:
+        body = edit(body)
     body = body.replace("$ROOT", str(ROOT))
     for key, value in values.items():
         body = body.replace(f"${key}", value)
@@ -52,9 +66,9 @@ def compose(corner, deck, name, netlist, values):
     return path
 
 
-def simulate(corner, deck, name, outputs, netlist=None, values=None):
+def simulate(corner, deck, name, outputs, netlist=None, values=None, edit=None):
     """Run one deck in ngspice and return its wrdata tables, failing on any error."""
-    path = compose(corner, deck, name, netlist or corner.netlist, values or {})
+    path = compose(corner, deck, name, netlist or corner.netlist, values or {}, edit)
     for output in outputs:
         (corner.folder / output).unlink(missing_ok=True)
     say(f"model: {corner.name}: ngspice {path.name}")
@@ -72,9 +86,10 @@ def simulate(corner, deck, name, outputs, netlist=None, values=None):
     return {output: read_wrdata(corner.folder / output) for output in outputs}
 
 
-def matrix(table, prefix):
-    """Return the (N, 2, 2) matrix of the vectors PREFIX_i_j of a table."""
-    rows = [[table.complex(f"{prefix}_{i}_{j}") for j in (1, 2)] for i in (1, 2)]
+def matrix(table, prefix, size=2):
+    """Return the (N, size, size) matrix of the vectors PREFIX_i_j of a table."""
+    indices = range(1, size + 1)
+    rows = [[table.complex(f"{prefix}_{i}_{j}") for j in indices] for i in indices]
     return np.stack([np.stack(row, axis=-1) for row in rows], axis=-2)
 
 
@@ -83,3 +98,42 @@ def frequencies(table):
     table.require_scale("frequency")
     scale = table.scale
     return np.asarray(scale.real if np.iscomplexobj(scale) else scale, dtype=float)
+
+
+def printed(corner, name, key):
+    """Return the number that a run's log prints as 'key = number', which must appear once."""
+    text = (corner.folder / f"{name}.log").read_text(errors="replace")
+    found = re.findall(rf"^{re.escape(key)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{name}.log prints {key} {len(found)} times, where once was expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name}.log prints {key} as {found[0]!r}, not a number") from None
+
+
+def block_network(corner, grid, suffix=""):
+    """Simulate the blocks at one corner and join them to the amplifier behind Lg, a noisy two-port.
+
+    The core and the tank run first, so that the supply block can carry their DC current and give
+    the die's rails, at which the pad then runs.
+    """
+    blocks, frequency, values = [], None, dict(grid)
+    for name, nodes in BLOCKS.items():
+        # Simulate each block on the model's grid
+        run = f"{name}{suffix}"
+        table = simulate(corner, DECKS / f"{name}.sp", run, [f"{name}.dat"], values=values)[f"{name}.dat"]
+        if name == "tank":
+            current = printed(corner, f"core{suffix}", "supply_current") + printed(corner, run, "supply_current")
+            values["LOAD_CURRENT"] = f"{current:.6g}"
+        elif name == "supply":
+            values.update({"VDD_DC": f"{printed(corner, run, 'vdd_dc'):.6g}", "VSS_DC": f"{printed(corner, run, 'vss_dc'):.6g}"})
+            say(f"model: {corner.name}: rails at vdd {float(values['VDD_DC']):.6g} V and vss {float(values['VSS_DC']) * 1e3:.4g} mV with {float(values['LOAD_CURRENT']) * 1e3:.4g} mA drawn")
+        if frequency is None:
+            frequency = frequencies(table)
+        elif not np.allclose(frequencies(table), frequency, rtol=1e-9, atol=0):
+            raise MeasureError(f"{table.path.name} is not on the grid of the blocks before it")
+        blocks.append(Block(name, nodes, matrix(table, "Y", len(nodes)), matrix(table, "Cy", len(nodes))))
+    # Join the blocks at die vss, vdd, rfin and the drain, as the whole circuit does
+    admittance, correlation = join(blocks, PORTS)
+    return frequency, from_admittance(frequency, admittance, correlation)

@@ -1,19 +1,15 @@
-saddlenoise model tank two-port
-.include $ROOT/benches/package.spice
+saddlenoise model tank four-port
 .include partitions.spice
 
-* tank, tap, detector and the level above's wire estimates, from the drain to rfout
+* tank, tap, detector and the level above's wire estimates
 Xoutput drain rfout det_out iref test_en enable_bar vdd vss output_network
-Xbias iref bias cascode imon test_en enable_bar vdd vss bias_network
-Xdecoupling vdd vss supply_decoupling
-Xpackage board_rf open_pad board_vdd vdd vss package
-Vsupply board_vdd 0 {vdd}
-Ropen_board board_rf 0 1g
-Ropen_pad open_pad 0 1g
 
-* reference current from the chip's bias generator
-Iref vdd iref 1.9m
-Rgenerator vdd iref 200k
+* bias the detector from its own copy of the bias network on an ideal supply
+* The copy's currents then close inside the block, so only the core's block carries the bias network's load on vdd.
+Xbias iref bias cascode imon test_en enable_bar bias_supply vss bias_network
+Vbias bias_supply vss {vdd}
+Iref bias_supply iref 1.9m
+Rgenerator bias_supply iref 200k
 
 * test mode off, meter on det_out, imon left to the tester
 Rtest test_en vss 1k
@@ -21,17 +17,28 @@ Rmeter det_out vss 10meg
 Cmeter det_out vss 10p
 Rimon imon vss 1meg
 
-* block the drain's DC from port 1, since Ld holds it at vdd
-Cblock drain port1 1
+* hold the rails at their DC levels, open at every frequency of the model
+Vsupply supply 0 {vdd}
+Lfeed supply vdd 1
+Lground vss 0 1
 
-Vport1 port1 vss dc 0 ac 1 portnum 1 z0 50
-Vport2 rfout vss dc 0 ac 0 portnum 2 z0 50
+* the drain, rfout, vdd and vss each against board ground, DC blocked from the drain and the rails
+Cblock_drain drain port1 1
+Cblock_vdd vdd port3 1
+Cblock_vss vss port4 1
+Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+Vport3 port3 0 dc 0 ac 0 portnum 3 z0 50
+Vport4 port4 0 dc 0 ac 0 portnum 4 z0 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let supply_current = -i(vsupply)
+echo "supply_current = $&supply_current"
 sp lin $POINTS $START $STOP 1
-wrdata tank.dat S_1_1 S_2_1 S_1_2 S_2_2 Y_1_1 Y_2_1 Y_1_2 Y_2_2 Cy_1_1 Cy_2_1 Cy_1_2 Cy_2_2
+wrdata tank.dat Y_1_1 Y_1_2 Y_1_3 Y_1_4 Y_2_1 Y_2_2 Y_2_3 Y_2_4 Y_3_1 Y_3_2 Y_3_3 Y_3_4 Y_4_1 Y_4_2 Y_4_3 Y_4_4 Cy_1_1 Cy_1_2 Cy_1_3 Cy_1_4 Cy_2_1 Cy_2_2 Cy_2_3 Cy_2_4 Cy_3_1 Cy_3_2 Cy_3_3 Cy_3_4 Cy_4_1 Cy_4_2 Cy_4_3 Cy_4_4
 .endc
 .end
