@@ -5,68 +5,42 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from measure.report import MeasureError, figure_line, plain, say
 from model import records
-from model.amplifier import at, band, compose, s11_db, s21_db
-from model.blocks import DECKS, ROOT, Corner, frequencies, matrix, simulate
-from model.netlist import NetlistError, package_inductor
-from model.network import db, from_admittance
+from model.amplifier import BAND, CENTRE, GRID, at, band, compose, s11_db, s21_db
+from model.blocks import Corner, block_network
+from model.netlist import NetlistError
 from model.twotone import core_intercept
-
-CENTRE = 2.45e9
-BAND = (2.400e9, 2.4835e9)
-# Put 2.45 GHz and both band edges on the grid, 0.5 MHz apart
-GRID = {"POINTS": "168", "START": "2.4e9", "STOP": "2.4835e9"}
-
-
-def block_models(corner, grid, suffix=""):
-    """Simulate the pad, the core and the tank at one corner and return them as the model's parts."""
-    # Simulate each block on the model's grid
-    pad = simulate(corner, DECKS / "pad.sp", f"pad{suffix}", ["pad.dat"], values=grid)["pad.dat"]
-    core = simulate(corner, DECKS / "core.sp", f"core{suffix}", ["core.dat"], values=grid)["core.dat"]
-    tank = simulate(corner, DECKS / "tank.sp", f"tank{suffix}", ["tank.dat"], values=grid)["tank.dat"]
-    frequency = frequencies(core)
-    for table in (pad, tank):
-        if not np.allclose(frequencies(table), frequency, rtol=1e-9, atol=0):
-            raise MeasureError(f"{table.path.name} is not on the grid of {core.path.name}")
-    # Turn the records into the pad's admittance and two noisy two-ports
-    parts = {
-        "pad": (pad.complex("Y_1_1"), pad.complex("Cy_1_1")),
-        "core": from_admittance(frequency, matrix(core, "Y"), matrix(core, "Cy")),
-        "tank": from_admittance(frequency, matrix(tank, "Y"), matrix(tank, "Cy")),
-    }
-    return frequency, parts
-
-
-def whole_circuit_s21_db(corner):
-    """Simulate the whole circuit with the sparam bench's own deck and return its S21 at 2.45 GHz."""
-    table = simulate(corner, ROOT / "benches" / "sparam.sp", "whole", ["sparam.dat"])["sparam.dat"]
-    frequency = frequencies(table)
-    return float(db(at(frequency, table.complex("S_2_1"), CENTRE)))
+from model.whole import whole_circuit
 
 
 def bench():
     """Build the model at the corner that signoff gives, and print it beside the whole circuit."""
     corner = Corner()
-    inductance, quality = package_inductor()
-    say(f"model: corner {corner.name}, {corner.temperature:g} C, Lg {inductance * 1e9:.4g} nH at a Q of {quality:g}")
-    # Compose the amplifier from its blocks
-    frequency, parts = block_models(corner, GRID)
-    amplifier = compose(frequency, parts["pad"], parts["core"], parts["tank"], inductance, quality, corner.temperature)
+    say(f"model: corner {corner.name}, {corner.temperature:g} C, Lg {corner.inductance * 1e9:.4g} nH from {corner.inductance_source} at a Q of {corner.quality:g}")
+    # Compose the amplifier from its joined blocks
+    frequency, behind_lg = block_network(corner, GRID)
+    amplifier = compose(frequency, behind_lg, corner.inductance, corner.quality, corner.temperature)
     gain = s21_db(amplifier)
-    # Compare with the whole circuit
-    circuit = whole_circuit_s21_db(corner)
+    s11_max = band(frequency, s11_db(amplifier), *BAND).max()
+    nf = at(frequency, amplifier.nf_db, CENTRE)
+    # Compare with the whole circuit at the same Lg
+    circuit_frequency, circuit = whole_circuit(corner, corner.inductance, GRID)
+    if len(circuit_frequency) != len(frequency) or abs(circuit_frequency - frequency).max() > 1e-9 * CENTRE:
+        raise MeasureError("the whole circuit's sweep is not on the model's grid")
     # Take the third-order term from the schematic core
     intercept = core_intercept(corner, abs(at(frequency, amplifier.rfin_gain, CENTRE)))
     figures = {
-        "s21_error_db": abs(at(frequency, gain, CENTRE) - circuit),
+        "s21_error_db": abs(at(frequency, gain, CENTRE) - circuit["s21_db"]),
+        "s11_error_db": abs(s11_max - circuit["s11_max_db"]),
+        "nf_error_db": abs(nf - circuit["nf_db"]),
         "s21_db": at(frequency, gain, CENTRE),
-        "circuit_s21_db": circuit,
+        "circuit_s21_db": circuit["s21_db"],
         "s21_min_db": band(frequency, gain, *BAND).min(),
-        "s11_max_db": band(frequency, s11_db(amplifier), *BAND).max(),
-        "nf_db": at(frequency, amplifier.nf_db, CENTRE),
+        "s11_max_db": s11_max,
+        "circuit_s11_max_db": circuit["s11_max_db"],
+        "nf_db": nf,
+        "circuit_nf_db": circuit["nf_db"],
         "iip3_dbm": intercept["iip3_dbm"],
         "im3_slope": intercept["im3_slope"],
         "cubic_per_v2": intercept["cubic_per_v2"],
@@ -74,7 +48,7 @@ def bench():
     # Write the long records when make model asks for them
     folder = os.environ.get("MODEL_RECORDS")
     if folder:
-        records.write(corner, Path(folder), inductance, quality)
+        records.write(corner, Path(folder))
     return figures
 
 
@@ -84,7 +58,7 @@ def main(arguments=None):
     parser.parse_args(arguments)
     try:
         lines = [figure_line(name, float(value)) for name, value in bench().items()]
-    except (MeasureError, NetlistError, ValueError) as error:
+    except (MeasureError, NetlistError, ValueError, OSError) as error:
         print(plain(f"Error: {error}"), flush=True)
         return 1
     for line in lines:

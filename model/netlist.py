@@ -1,5 +1,6 @@
 """Partitions of the whole circuit."""
 
+import os
 import re
 from pathlib import Path
 
@@ -108,6 +109,19 @@ def package_inductor(text=None):
     if len(qualities) != 1:
         raise NetlistError(f"the parts of Lg have {len(qualities)} quality factors, where one was expected")
     return spice_number(found.group(1)), qualities.pop()
+
+
+def gate_inductance(environment=os.environ, text=None):
+    """Return Lg in henry, its quality factor and where Lg came from.
+
+    signoff sets SIGNOFF_LG for a run at a bench parameter lg (`--at lg=...` or a row's `at`),
+    and the model then follows it as the whole circuit does, else it takes the package's default.
+    """
+    default, quality = package_inductor(text)
+    given = environment.get("SIGNOFF_LG", "").strip()
+    if not given:
+        return default, quality, "the package's default"
+    return spice_number(given), quality, "SIGNOFF_LG"
 
 
 def spice_number(text):

@@ -6,6 +6,7 @@ import numpy as np
 import skrf
 
 from model.amplifier import compose, s11_db, s21_db
+from model.blocks import block_network
 from model.network import noise_parameters
 from model.twotone import core_intercept
 
@@ -27,15 +28,12 @@ def touchstone(corner, folder, frequency, amplifier):
     return path
 
 
-def write(corner, folder, inductance, quality):
+def write(corner, folder):
     """Write the Touchstone file and the band records of one corner."""
-    # Import here, because the bench module imports this one
-    from model.__main__ import block_models
-
     # Compose the amplifier on the wide grid
     folder.mkdir(parents=True, exist_ok=True)
-    frequency, parts = block_models(corner, WIDE_GRID, suffix="_wide")
-    amplifier = compose(frequency, parts["pad"], parts["core"], parts["tank"], inductance, quality, corner.temperature)
+    frequency, behind_lg = block_network(corner, WIDE_GRID, suffix="_wide")
+    amplifier = compose(frequency, behind_lg, corner.inductance, corner.quality, corner.temperature)
     path = touchstone(corner, folder, frequency, amplifier)
     f_min, rn, y_opt = noise_parameters(amplifier.whole)
     # Run the core's two tones across the band
