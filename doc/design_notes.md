@@ -156,3 +156,7 @@ The CI run of 16ab486 stopped the replica_ratio fault after signoff's 60 minutes
 - In the CI run of abc5876 on this machine the fault took 47 minutes and the whole run 87, with every figure as before to the datasheet's digits.
 
 Shorter tone-on windows were not taken. The meter's 10 pF sets a 32 ns time constant, and the core's bias tail still moves the reading by about 0.1 % of the step every 10 ns at 150 ns, so a shorter window would change the readings that the tester's windows were derived from.
+
+## Model S11 0.3 dB above the whole circuit
+
+The model's S11, greatest in band, read -11.58 dB against the whole circuit's -11.90 dB (model bench at tt, drawn blocks extracted). Joining the blocks to one package network at die vss and vdd left that error as it was, because its cause was DC. In the whole circuit vss sits 0.29 mV above board ground, where the down-bond's 0.05 ohm carries the die's 5.8 mA, and rfin sits at board ground through Lg. The clamp's nfet at rfin has its drain and source both near 0 V, and the kit's model gives it about 7 fF more (1.0e-4 S at 2.45 GHz) once vss is even 0.3 mV above rfin, as it swaps the device's drain and source. The pad block held vss at board ground. The model now runs the core and the tank first, loads the supply block (package and decoupling) with their DC current to find the die's rails, and runs the pad at those rails. The S11 error is now 0.017 dB in the same run, and 0.008 to 0.024 dB with Lg at 5 % either way.
