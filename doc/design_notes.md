@@ -160,3 +160,7 @@ Shorter tone-on windows were not taken. The meter's 10 pF sets a 32 ns time cons
 ## Trial Cex of 200 fF missed S11 at ff_cold
 
 Cex was sized before the drawn gate wiring existed, so the extracted NF at tt sat 0.52 dB above the whole circuit's NFmin at the board (both from sp noise). A trial Cex of about 200 fF gave 1.96 dB at tt, but the match sweep (`make match`) showed it leaves S11 at -8.2 dB at ff_cold with Lg 5 % low, where the cap-low MIM and the fast device lift Re[Zin] over 50 ohm. A longer Lg helps there but pushes ss_hot_passive_low past -9 dB with Lg 5 % high, so the Lg tolerance, not the typical match, bounds Cex. The sweep scales its trial capacitor with the kit's MIM density, because a fixed trial value misplaced Cex by about 10 fF at the cap corners. The least NF that keeps S11 at most -9 dB at every locked corner and project crossing with Lg 5 % either way is at 247 fF with Lg unchanged at 6.1 nH. Drawn and extracted, that gives 2.14 dB at tt and a worst S11 of -9.00 dB (ff_cold, Lg 5.795 nH). The sweep ran on the 297 fF drawing, chose -40 fF, then on the 257 fF drawing chose -10 fF, so Cex is drawn at 247 fF. The tank moved to 2.4485 GHz and Ld went from 7.25 to 7.29 nH to bring the S21 peak back to 2.442 GHz at tt.
+
+## Model S11 0.3 dB above the whole circuit
+
+The model's S11, greatest in band, read -11.58 dB against the whole circuit's -11.90 dB (model bench at tt, drawn blocks extracted). Joining the blocks to one package network at die vss and vdd left that error as it was, because its cause was DC. In the whole circuit vss sits 0.29 mV above board ground, where the down-bond's 0.05 ohm carries the die's 5.8 mA, and rfin sits at board ground through Lg. The clamp's nfet at rfin has its drain and source both near 0 V, and the kit's model gives it about 7 fF more (1.0e-4 S at 2.45 GHz) once vss is even 0.3 mV above rfin, as it swaps the device's drain and source. The pad block held vss at board ground. The model now runs the core and the tank first, loads the supply block (package and decoupling) with their DC current to find the die's rails, and runs the pad at those rails. The S11 error is now 0.017 dB in the same run, and 0.008 to 0.024 dB with Lg at 5 % either way.
