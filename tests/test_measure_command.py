@@ -74,11 +74,13 @@ def test_missing_file(tmp_path, bench, missing):
     assert_refused(run_measure(bench, tmp_path), f"{missing} is missing")
 
 
-def write_noise(folder, frequency=(2.45e9,), gain_frequency=None, onoise=(4e-10,)):
-    """Write noise_out.dat and noise_gain.dat."""
+def write_noise(folder, frequency=(2.45e9,), gain_frequency=None, onoise=(4e-10,), sp=(2.2, 1.6)):
+    """Write noise_out.dat, noise_gain.dat and the sp noise record noise_sp.dat."""
     gain_frequency = frequency if gain_frequency is None else gain_frequency
     write_wrdata(folder / "noise_out.dat", "frequency", frequency, [("onoise_spectrum", np.array(onoise))])
     write_wrdata(folder / "noise_gain.dat", "frequency", gain_frequency, [("gain", np.full(len(gain_frequency), 0.25 + 0.1j))])
+    count = len(frequency)
+    write_wrdata(folder / "noise_sp.dat", "frequency", frequency, [("NF", np.full(count, complex(sp[0]))), ("NFmin", np.full(count, complex(sp[1])))])
 
 
 def test_noise_faults(tmp_path):
@@ -101,6 +103,14 @@ def test_noise_faults(tmp_path):
     write_noise(tmp_path)
     write_wrdata(tmp_path / "noise_gain.dat", "frequency", [2.45e9], [("gain", np.array([0.25]))])
     assert_refused(run_measure("noise", tmp_path), "real where a complex")
+    # Refuse an NF under NFmin, then a missing sp record
+    write_noise(tmp_path, sp=(1.5, 1.6))
+    assert_refused(run_measure("noise", tmp_path), "which no network gives")
+    write_noise(tmp_path)
+    found = figures_of(run_measure("noise", tmp_path))
+    assert found["nf_minus_nfmin_db"] == pytest.approx(0.6, abs=1e-9)
+    (tmp_path / "noise_sp.dat").unlink()
+    assert_refused(run_measure("noise", tmp_path), "noise_sp.dat is missing")
 
 
 @pytest.mark.parametrize(
