@@ -5,10 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-from measure import detector, function, noise, sparam, supply, twotone
+from measure import detector, function, noise, replica, sparam, supply, twotone
 from measure.report import MeasureError, figure_line, plain, say
 
-BENCHES = {"function": function.figures, "sparam": sparam.figures, "noise": noise.figures, "twotone": twotone.figures, "detector": detector.figures, "supply": supply.figures}
+BENCHES = {"function": function.figures, "sparam": sparam.figures, "noise": noise.figures, "twotone": twotone.figures, "detector": detector.figures, "supply": supply.figures, "replica": replica.figures}
 
 
 class Parser(argparse.ArgumentParser):
