@@ -7,7 +7,7 @@ PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit layout signoff locus crossings calibrate windows model replica aggressor plots pictures clean
+.PHONY: all install typical test unit layout signoff locus crossings calibrate windows reference model replica aggressor plots pictures clean
 
 all: typical
 
@@ -54,6 +54,16 @@ crossings: layout
 
 calibrate:
 	$(PYTHON) design/calibrate.py
+
+# Run the detector bench at reltol 1e-6 and a 10 ps step at tt and ss_hot, about 20 minutes each
+# Signoff refuses a second [spice] options, so the deck takes its tolerance and step as parameters.
+# Use make -j2 reference to run both corners at once, one core each.
+REFERENCE_CORNERS := tt ss_hot
+
+reference: $(addprefix reference-,$(REFERENCE_CORNERS))
+
+reference-%: layout
+	signoff sim $(CONFIG) detector --corner $* --samples 0 -j 1 --at detector_reltol=1e-6 --at detector_step=10p --out build/signoff/reference_$*
 
 # Run the detector bench over the corners, crossings and seeds, and the sparam bench over the
 # corners and crossings, then derive the tester's windows from those runs

@@ -34,6 +34,13 @@ Rforce force imon 10
 * calibration constant as a voltage, for the control section
 Vcalibration calibration 0 {calibration_db}
 
+* solver tolerance and greatest step of the transient, which make reference runs at 1e-6 and 10 ps
+* The step is a 1.5 mV shift on a 0.31 V node, so reltol 1e-4 reads it up to 3.5 % off (design notes).
+.param detector_reltol = 1e-4
+.param detector_step = 10p
+Vtolerance tolerance 0 {detector_reltol}
+Vstep step 0 {detector_step}
+
 .save v(det_out) v(rfout) v(vss) v(emf) v(calibration) i(vforce) l.xdut.xls.lmain#branch
 
 .control
@@ -43,11 +50,16 @@ set wr_vecnames
 ac lin 1 2.45e9 2.45e9
 let s21_db = db(2 * (v(rfout) - v(vss)) / v(emf))
 set s21_value = "$&s21_db"
-* tone off window 1 to 9 ns, tone on window 160 to 240 ns
+* tone off window 1 to 9 ns, tone on window 186 to 226 ns
 * The tone off reading is the operating point, flat from the first step, so it needs only a short window.
-* The tone on window still opens 150 ns after the tone, nearly five of the detector's 32 ns time constants.
-* hold the step to 10 ps, because 20 ps reads the detector step 1.7 % low
-tran 5p 240n 0 10p
+* The tone on window opens 176 ns after the tone, four of the gate network's 43.5 ns time constants
+* (Rb with Cdc) and five and a half of the detector's 32 ns output time constant.
+* set the solver tolerance and the greatest step from their parameters
+let tolerance = @vtolerance[dc]
+let greatest_step = @vstep[dc]
+option reltol=$&tolerance
+echo "detector: transient to 226 ns, reltol $&tolerance, greatest step $&greatest_step s"
+tran 5p 226n 0 $&greatest_step
 let calibration_db = v(calibration)[0]
 * average the tone-off window, logged apart so that only the figures are printed
 meas tran replica_mean avg i(vforce) from=1n to=9n > averages.log
@@ -63,8 +75,8 @@ echo "replica_error_pct = $&replica_error_pct"
 wrdata detector.dat v(det_out)
 echo "off_start 1e-9" > detector.txt
 echo "off_end 9e-9" >> detector.txt
-echo "on_start 160e-9" >> detector.txt
-echo "on_end 240e-9" >> detector.txt
+echo "on_start 186e-9" >> detector.txt
+echo "on_end 226e-9" >> detector.txt
 echo "pin_dbm -30" >> detector.txt
 echo "s21_db $s21_value" >> detector.txt
 echo "calibration_db $&calibration_db" >> detector.txt
