@@ -19,7 +19,8 @@ Cmeter det_out vss 10p
 Rimon imon vss 1meg
 
 * -30 dBm available from a 50 ohm source is 20 mV of EMF, on the die 50 ohm load
-Vemf emf 0 dc 0 sin(0 20m 2.45e9)
+* The tone starts at 525 ns, five of the slowest 100 ns time constants after the ramp.
+Vemf emf 0 dc 0 sin(0 20m 2.45e9 525n)
 Rsource emf board_rf 50
 Rload rfout vss 50
 
@@ -28,8 +29,11 @@ Rload rfout vss 50
 .control
 set wr_singlescale
 set wr_vecnames
-* run 6 of the slowest time constants past the ramp at the high-passive corners
-tran 10p 600n 0 10p
+* run the ramp and the settling with the tone off, then 160 ns of tone
+* The greatest step stays 10 ps throughout, because ngspice holds one for the whole run, but a
+* step with the tone off costs about a seventh of one with it on.
+echo "function: transient to 685 ns, tone from 525 ns"
+tran 10p 685n 0 10p
 linearize
 let out = v(rfout) - v(vss)
 let core = l.xdut.xls.lmain#branch
@@ -45,5 +49,6 @@ echo "drift_average 1e-08" >> function.txt
 echo "ramp_end 2.5e-08" >> function.txt
 echo "decay_start 1.5e-07" >> function.txt
 echo "decay_step 1e-07" >> function.txt
+echo "tone_start 5.25e-07" >> function.txt
 .endc
 .end

@@ -9,7 +9,7 @@ from measure.wrdata import read_wrdata
 
 SETTINGS_FILE = "function.txt"
 RECORD_FILE = "function.dat"
-KEYS = ("pin_dbm", "frequency", "window", "load", "drift_span", "drift_average", "ramp_end", "decay_start", "decay_step")
+KEYS = ("pin_dbm", "frequency", "window", "load", "drift_span", "drift_average", "ramp_end", "decay_start", "decay_step", "tone_start")
 
 
 def mean_over(table, name, start, end):
@@ -43,12 +43,19 @@ def figures(directory):
     window, span, average = settings["window"], settings["drift_span"], settings["drift_average"]
     if min(window, span, average, settings["load"]) <= 0 or average >= span:
         raise MeasureError(f"{SETTINGS_FILE} gives a window, span, load or supply that cannot be measured")
+    # Require the decay before the tone and the tone over the whole window
+    end = table.scale[-1]
+    decay_end = settings["decay_start"] + 2 * settings["decay_step"] + average
+    if not (settings["ramp_end"] <= settings["decay_start"] and decay_end <= settings["tone_start"]):
+        raise MeasureError(f"{SETTINGS_FILE} fits the decay from {settings['decay_start']:.4g} s to {decay_end:.4g} s, "
+                           f"outside the ramp's end at {settings['ramp_end']:.4g} s and the tone's start at {settings['tone_start']:.4g} s")
+    if settings["tone_start"] > end - window:
+        raise MeasureError(f"the tone starts at {settings['tone_start']:.4g} s, inside the last window from {end - window:.4g} s")
     # Measure the tone in the last window
     cycles = whole_cycles(window, settings["frequency"], "the tone")
     output = window_samples(table, window, "out")
     gain = power_dbm(tone_amplitude(output, cycles), settings["load"]) - settings["pin_dbm"]
     # Average the currents and the gate over the same window
-    end = table.scale[-1]
     core = mean_over(table, "core", end - window, end)
     power = mean_over(table, "power", end - window, end)
     gate = mean_over(table, "gate", end - window, end)
@@ -56,10 +63,10 @@ def figures(directory):
     late = mean_over(table, "core", end - average, end)
     early = mean_over(table, "core", end - span - average, end - span)
     say(f"{RECORD_FILE}: {len(output)} samples in the window, core {core * 1e3:.4g} mA, gate {gate:.4g} V")
-    # Count the slowest time constants from the end of the supply ramp to the window
+    # Count the slowest time constants from the end of the supply ramp to the tone
     tau = settling_time_constant(table, settings["decay_start"], settings["decay_step"], average)
-    settled = (end - window - settings["ramp_end"]) / tau
-    say(f"{RECORD_FILE}: core current settles with {tau * 1e9:.4g} ns, {settled:.3g} time constants before the window")
+    settled = (settings["tone_start"] - settings["ramp_end"]) / tau
+    say(f"{RECORD_FILE}: core current settles with {tau * 1e9:.4g} ns, {settled:.3g} time constants before the tone")
     return {
         "gain_db": float(gain),
         "core_ma": core * 1e3,

@@ -11,7 +11,8 @@ FREQUENCY = 2.45e9
 STEP = 1e-11
 STOP = 8e-7
 SETTINGS = {"pin_dbm": -30, "frequency": "2.45e9", "window": "4e-08", "load": 50, "drift_span": "1e-07",
-            "drift_average": "1e-08", "ramp_end": "2.5e-08", "decay_start": "1.5e-07", "decay_step": "1e-07"}
+            "drift_average": "1e-08", "ramp_end": "2.5e-08", "decay_start": "1.5e-07", "decay_step": "1e-07",
+            "tone_start": "5.25e-07"}
 
 
 def write_record(folder, tau=80e-9, gain_db=15.0, final=3.8e-3, swing=-1e-3, settings=SETTINGS):
@@ -32,7 +33,7 @@ def test_time_constant_and_gain(tmp_path, tau):
     write_record(tmp_path, tau=tau)
     found = figures_of(run_measure("function", tmp_path))
     assert found["settle_tau_ns"] == pytest.approx(tau * 1e9, rel=0.01)
-    assert found["settled_taus"] == pytest.approx((STOP - 4e-8 - 2.5e-8) / tau, rel=0.01)
+    assert found["settled_taus"] == pytest.approx((5.25e-7 - 2.5e-8) / tau, rel=0.01)
     assert found["gain_db"] == pytest.approx(15.0, abs=0.05)
     assert found["supply_mw"] == pytest.approx(10.0)
 
@@ -64,3 +65,15 @@ def test_missing_settling_keys_are_refused(tmp_path):
     settings = {key: value for key, value in SETTINGS.items() if key != "decay_step"}
     write_record(tmp_path, settings=settings)
     assert_refused(run_measure("function", tmp_path), "lacks decay_step")
+
+
+def test_decay_after_the_tone_is_refused(tmp_path):
+    print("refusing settings whose decay fit runs past the tone's start")
+    write_record(tmp_path, settings=dict(SETTINGS, tone_start="3e-07"))
+    assert_refused(run_measure("function", tmp_path), "outside the ramp's end")
+
+
+def test_tone_inside_the_window_is_refused(tmp_path):
+    print("refusing a tone that starts inside the last window")
+    write_record(tmp_path, settings=dict(SETTINGS, tone_start="7.9e-07"))
+    assert_refused(run_measure("function", tmp_path), "inside the last window")
