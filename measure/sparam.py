@@ -6,6 +6,9 @@ from measure.report import MeasureError, say
 from measure.wrdata import read_wrdata
 
 FILE = "sparam.dat"
+LOW_FILE = "sparam_low.dat"
+WIDE_FILE = "sparam_wide.dat"
+NAMES = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 BAND_LOW = 2.400e9
 BAND_HIGH = 2.4835e9
 SWEEP_LOW = 0.1e9
@@ -14,6 +17,8 @@ MINIMUM_BAND_POINTS = 3
 # A printed edge frequency may differ from the edge in its last digit
 EDGE_TOLERANCE = 1e-9
 SWEEP_TOLERANCE = 1e-6
+# Two sweeps must agree where they share a frequency
+AGREEMENT_TOLERANCE = 1e-6
 
 
 def decibels(magnitude):
@@ -55,15 +60,41 @@ def band_mask(frequency):
     return (frequency >= BAND_LOW * (1 - EDGE_TOLERANCE)) & (frequency <= BAND_HIGH * (1 + EDGE_TOLERANCE))
 
 
-def figures(directory):
-    """Return the sparam figures from sparam.dat in directory."""
-    table = read_wrdata(directory / FILE)
+def read_sweep(path):
+    """Return the frequencies and the four S-parameters of one sweep."""
+    table = read_wrdata(path)
     table.require_scale("frequency")
-    frequency = table.scale
-    s11 = table.complex("S_1_1")
-    s21 = table.complex("S_2_1")
-    s12 = table.complex("S_1_2")
-    s22 = table.complex("S_2_2")
+    return table.scale, np.array([table.complex(name) for name in NAMES])
+
+
+def merged_sweeps(directory):
+    """Return the band, low and wide sweeps as one, in rising frequency, refusing sweeps that disagree."""
+    frequency = []
+    values = []
+    for name in (FILE, LOW_FILE, WIDE_FILE):
+        points, parameters = read_sweep(directory / name)
+        say(f"{name}: {len(points)} points from {points.min() / 1e9:.6g} to {points.max() / 1e9:.6g} GHz")
+        frequency.append(points)
+        values.append(parameters)
+    frequency = np.concatenate(frequency)
+    values = np.concatenate(values, axis=1)
+    # Sort, then keep one point for each frequency that both sweeps give
+    order = np.argsort(frequency, kind="stable")
+    frequency, values = frequency[order], values[:, order]
+    repeated = np.flatnonzero(np.diff(frequency) == 0)
+    if repeated.size:
+        difference = np.abs(values[:, repeated + 1] - values[:, repeated]).max(axis=0)
+        worst = int(np.argmax(difference))
+        if difference[worst] > AGREEMENT_TOLERANCE:
+            where = frequency[repeated[worst]]
+            raise MeasureError(f"the sweeps {FILE}, {LOW_FILE} and {WIDE_FILE} differ by {difference[worst]:.3g} at {where / 1e9:.6g} GHz")
+    keep = np.concatenate(([True], np.diff(frequency) != 0))
+    return frequency[keep], values[:, keep]
+
+
+def figures(directory):
+    """Return the sparam figures from the band, low and wide sweeps in directory."""
+    frequency, (s11, s21, s12, s22) = merged_sweeps(directory)
     # Check the sweep covers 0.1 to 10 GHz
     low, high = frequency.min(), frequency.max()
     say(f"{FILE}: {len(frequency)} points from {low / 1e9:.6g} to {high / 1e9:.6g} GHz")

@@ -25,6 +25,8 @@ def sparam_text():
 def test_good_sparam(tmp_path):
     print("measuring a good sweep, by --dir and by SIGNOFF_DIR")
     (tmp_path / "sparam.dat").write_text(sparam_text())
+    (tmp_path / "sparam_low.dat").write_text(sparam_text())
+    (tmp_path / "sparam_wide.dat").write_text(sparam_text())
     found = figures_of(run_measure("sparam", tmp_path))
     assert list(found) == ["s21_min_db", "s11_max_db", "k_min", "delta_max", "s22_max", "s22_band_max_db", "s21_peak_ghz"]
     assert figures_of(run_measure("sparam", None, SIGNOFF_DIR=str(tmp_path))) == found
@@ -61,7 +63,10 @@ SPARAM_FAULTS = {
 def test_broken_sparam(tmp_path, fault):
     print(f"measuring a sweep with a fault, {fault}")
     change, reason = SPARAM_FAULTS[fault]
+    # Break both sweeps alike, so that the fault is found whichever file is read first
     (tmp_path / "sparam.dat").write_text(change(sparam_text()))
+    (tmp_path / "sparam_low.dat").write_text(change(sparam_text()))
+    (tmp_path / "sparam_wide.dat").write_text(change(sparam_text()))
     assert_refused(run_measure("sparam", tmp_path), reason)
 
 

@@ -28,10 +28,13 @@ AMPLIFIER = {
 ORDER = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 
 
-def write_sparam(folder, data, order=ORDER, permutation=None):
-    """Write sparam.dat with the columns in the given order and the rows permuted."""
+def write_sparam(folder, data, order=ORDER, permutation=None, band=None):
+    """Write sparam_wide.dat with the columns in the given order and the rows permuted, and sparam.dat, the band sweep, with the rows given."""
     rows = np.arange(len(data["frequency"])) if permutation is None else permutation
-    return write_wrdata(folder / "sparam.dat", "frequency", data["frequency"][rows], [(name, data[name][rows]) for name in order])
+    band = rows if band is None else band
+    write_wrdata(folder / "sparam.dat", "frequency", data["frequency"][band], [(name, data[name][band]) for name in order])
+    write_wrdata(folder / "sparam_low.dat", "frequency", data["frequency"][rows], [(name, data[name][rows]) for name in order])
+    return write_wrdata(folder / "sparam_wide.dat", "frequency", data["frequency"][rows], [(name, data[name][rows]) for name in order])
 
 
 def rollett_k_from_y(s11, s21, s12, s22):
@@ -164,3 +167,29 @@ def test_short_sweep_refused(tmp_path):
     data = {name: values[:-1] for name, values in EDGES.items()}
     write_sparam(tmp_path, data)
     assert_refused(run_measure("sparam", tmp_path), "misses part of 0.1 to 10 GHz")
+
+
+def test_band_sweep_fills_the_wide_sweep(tmp_path):
+    print("measuring a wide sweep without the band, and the band from its own sweep")
+    inside = (EDGES["frequency"] >= 2.4e9) & (EDGES["frequency"] <= 2.4835e9)
+    write_sparam(tmp_path, EDGES, permutation=np.flatnonzero(~inside), band=np.flatnonzero(inside))
+    whole = figures_of(run_measure("sparam", tmp_path))
+    both = tmp_path / "both"
+    both.mkdir()
+    write_sparam(both, EDGES)
+    assert figures_of(run_measure("sparam", both)) == whole
+
+
+def test_missing_wide_sweep(tmp_path):
+    print("refusing a run folder without sparam_wide.dat")
+    write_sparam(tmp_path, EDGES)
+    (tmp_path / "sparam_wide.dat").unlink()
+    assert_refused(run_measure("sparam", tmp_path), "sparam_wide.dat is missing")
+
+
+def test_sweeps_that_disagree(tmp_path):
+    print("refusing two sweeps that give another S21 at the same frequency")
+    write_sparam(tmp_path, EDGES)
+    changed = dict(EDGES, S_2_1=EDGES["S_2_1"] * 1.01)
+    write_wrdata(tmp_path / "sparam_wide.dat", "frequency", EDGES["frequency"], [(name, changed[name]) for name in ORDER])
+    assert_refused(run_measure("sparam", tmp_path), "differ by")
