@@ -156,3 +156,27 @@ The CI run of 16ab486 stopped the replica_ratio fault after signoff's 60 minutes
 - In the CI run of abc5876 on this machine the fault took 47 minutes and the whole run 87, with every figure as before to the datasheet's digits.
 
 Shorter tone-on windows were not taken. The meter's 10 pF sets a 32 ns time constant, and the core's bias tail still moves the reading by about 0.1 % of the step every 10 ns at 150 ns, so a shorter window would change the readings that the tester's windows were derived from.
+
+## CI over its 30 minutes
+
+The CI run of abc5876 took 87 minutes on 8 cores, most of it in 47 detector transients, 20 of them for the replica fault. Four changes answer part of it, and patience is back to 1.
+
+- The replica's figures come from the replica bench, a 300 ns transient with no tone that raises test_en at 5 ns and reads imon and the core current from 200 to 300 ns. It also runs the tester's own imon check on its reading (replica_imon). The replica fault fails replica_error and replica_imon there, about 20 s a run in place of 5 minutes. At tt, extracted, it reads the same imon as the detector bench (38.3886 against 38.3887 uA) and a replica error of +0.74 %.
+- The replica bench first read imon alternating by 0.8 uA from point to point, because the trapezoid rule rings on the SMU's 10 ohm with a 1 ns step. It now integrates by Gear with a 0.2 ns step, and the reading drifts by 7e-6 uA across its window.
+- The detector's tone-on window is now 186 to 226 ns, 176 ns after the tone, which is four of the gate network's 43.5 ns time constants (Rb with Cdc), in calibration and in every run. The tone is on for 216 ns in place of 230 ns, so this saves only about 6 %.
+- The sparam bench sweeps 2.2 to 2.8 GHz and 0.1 to 1.5 GHz in 0.5 MHz steps and 1.5 to 10 GHz in 5 MHz steps, every point one of the old 19801. A 5 MHz sweep everywhere read K 0.13 % high at tt, because K has a sharp least at 0.421 GHz. At tt, extracted, the figures match the old sweep to every printed digit (S21 12.6317 dB, S11 -11.9008 dB, K 3.07423, delta 0.992184).
+
+The function bench now ramps the supply with the tone off and starts the tone at 525 ns, five of the slowest 100 ns time constants after the ramp, so function_settling counts the time constants up to the tone (8.62 at tt, tau 58.0 ns). This does not save time. ngspice holds one greatest step for a whole transient, so the ramp and the settling still run at 10 ps, and they move every node, so they cost about as much as the tone. The run took 14.4 minutes at tt, extracted, about as long as the old 600 ns run. A coarse step before the tone needs a second transient that starts from the first one's state, which ngspice's control language does not give.
+
+## Detector step against its reference
+
+`make reference` runs the detector bench at reltol 1e-6 with a 10 ps greatest step at tt and ss_hot. Signoff refuses a second [spice] options in a configuration that includes this one, so the deck takes its tolerance and step as parameters (detector_reltol, detector_step) and the target sets them with `--at`. The runs below were made with `signoff sim` on commit 74008aa's deck, one core each.
+
+| Run, extracted, window 186 to 226 ns | tt step | ss_hot step | CPU at tt, at ss_hot |
+|---|---|---|---|
+| reference, reltol 1e-6, 10 ps | 1.5563 mV | 0.95417 mV | 15.7 min, 16.3 min |
+| CI bench, reltol 1e-4, 10 ps | 1.5609 mV (+0.30 %) | 0.98767 mV (+3.5 %) | 4.4 min, 6.8 min |
+| reltol 3e-5, 20 ps | not run | 0.93317 mV (-2.2 %) | not run, 7.8 min |
+| reltol 1e-5, 20 ps | stopped unfinished | stopped unfinished | over 9.5 min, over 7.2 min |
+
+The CI bench holds 1 % at tt but not at ss_hot, and no setting that a CI run can afford holds it there. The error is the solver's, not the step's: at reltol 1e-4 a smaller step reads further off, as the entry on the solver's tolerance showed. The bench therefore keeps reltol 1e-4 and 10 ps, and its figures still carry up to 3.5 % (0.15 dB) of numerical error, which the tester's remaining error takes in. Holding 1 % would cost about 10 CPU-minutes a detector run, 270 for the 27 runs of CI.
