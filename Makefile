@@ -7,7 +7,7 @@ PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit layout signoff locus crossings calibrate match windows model replica aggressor plots pictures clean
+.PHONY: all install typical test unit layout signoff locus crossings calibrate match windows reference model replica aggressor plots pictures clean
 
 all: typical
 
@@ -58,6 +58,16 @@ calibrate: layout
 # Sweep Cex and Lg on the extracted circuit and write design/match.csv
 match: layout
 	$(PYTHON) design/match.py --jobs 3
+
+# Run the detector bench at reltol 1e-6 and a 10 ps step at tt and ss_hot, about 20 minutes each
+# Signoff refuses a second [spice] options, so the deck takes its tolerance and step as parameters.
+# Use make -j2 reference to run both corners at once, one core each.
+REFERENCE_CORNERS := tt ss_hot
+
+reference: $(addprefix reference-,$(REFERENCE_CORNERS))
+
+reference-%: layout
+	signoff sim $(CONFIG) detector --corner $* --samples 0 -j 1 --at detector_reltol=1e-6 --at detector_step=10p --out build/signoff/reference_$*
 
 # Run the detector, sparam and replica benches at every corner and crossing, and the detector and replica
 # benches over a draw of 20 seeds at tt apart from the draw that CI judges, each into its own folder, then
