@@ -26,12 +26,26 @@ def set_inductance(body, inductance):
 
 
 def narrow_sweep(body, grid):
-    """Return a bench's body with its one sp sweep moved to the model's grid, its noise flag kept."""
-    pattern = re.compile(r"^(\s*sp\s+lin\s+)\S+\s+\S+\s+\S+(\s+[01])\s*$", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(body)
-    if len(found) != 1:
-        raise MeasureError(f"the bench has {len(found)} sp sweeps, where the model narrows one")
-    return pattern.sub(lambda match: f"{match.group(1)}{grid['POINTS']} {grid['START']} {grid['STOP']}{match.group(2)}", body)
+    """Return a bench's body with the sp sweep that writes sparam.dat moved to the model's grid and every other sweep dropped."""
+    pattern = re.compile(r"^(\s*sp\s+lin\s+)\S+\s+\S+\s+\S+(\s+[01])\s*$", re.IGNORECASE)
+    lines = body.splitlines()
+    kept, narrowed, index = [], 0, 0
+    while index < len(lines):
+        match = pattern.match(lines[index])
+        if not match:
+            kept.append(lines[index])
+            index += 1
+            continue
+        # Pair the sweep with the wrdata line that follows it
+        following = lines[index + 1].split() if index + 1 < len(lines) else []
+        writes = following[:1] == ["wrdata"] and len(following) > 1
+        if writes and following[1] == "sparam.dat":
+            kept += [f"{match.group(1)}{grid['POINTS']} {grid['START']} {grid['STOP']}{match.group(2)}", lines[index + 1]]
+            narrowed += 1
+        index += 2 if writes else 1
+    if narrowed != 1:
+        raise MeasureError(f"the bench has {narrowed} sp sweeps that write sparam.dat, where the model narrows one")
+    return "\n".join(kept) + "\n"
 
 
 def whole_circuit(corner, inductance, grid):

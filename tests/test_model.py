@@ -219,8 +219,12 @@ def test_whole_circuit_sweeps_the_model_grid():
     body = narrow_sweep((REPOSITORY / "benches" / "sparam.sp").read_text(), GRID)
     sweeps = [line for line in body.splitlines() if line.startswith("sp ")]
     assert sweeps == ["sp lin 168 2.4e9 2.4835e9 0"]
+    assert [line for line in body.splitlines() if line.startswith("wrdata")] == ["wrdata sparam.dat S_1_1 S_2_1 S_1_2 S_2_2"]
+    # Refuse a bench with no sweep into sparam.dat, and one with two
     with pytest.raises(MeasureError):
-        narrow_sweep(body + "sp lin 11 1e9 2e9 0\n", GRID)
+        narrow_sweep(body.replace("wrdata sparam.dat", "wrdata other.dat"), GRID)
+    with pytest.raises(MeasureError):
+        narrow_sweep(body + "sp lin 11 1e9 2e9 0\nwrdata sparam.dat S_1_1\n", GRID)
 
 
 def run_ngspice(folder, name, deck):
