@@ -26,14 +26,18 @@ Rload rfout vss 50
 
 .save v(rfout) v(vss) v(board_vdd) i(vsupply) v(xdut.gate) l.xdut.xls.lmain#branch
 
+* solve with KLU, which runs this extracted netlist about a sixth faster than Sparse
+.options trtol=1 klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 * run the ramp and the settling with the tone off, then 160 ns of tone
-* The greatest step stays 10 ps throughout, because ngspice holds one for the whole run, but a
-* step with the tone off costs about a seventh of one with it on.
+* The greatest step is 1 ns, so the ramp and the settling take coarse steps, and the tighter
+* truncation error (trtol) sets about 50 steps a period once the tone starts. A 10 ps ceiling
+* over the whole run took 14 minutes at tt and read the gain 0.01 dB lower.
 echo "function: transient to 685 ns, tone from 525 ns"
-tran 10p 685n 0 10p
+tran 10p 685n 0 1n
 linearize
 let out = v(rfout) - v(vss)
 let core = l.xdut.xls.lmain#branch

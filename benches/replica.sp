@@ -29,6 +29,9 @@ Rforce force imon 10
 
 .save i(vforce) l.xdut.xls.lmain#branch
 
+* solve with KLU, which runs the extracted netlist about a sixth faster than Sparse
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
