@@ -7,7 +7,7 @@ PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit layout signoff locus crossings calibrate match windows reference model replica aggressor plots pictures clean
+.PHONY: all install typical test unit layout signoff locus crossings calibrate match windows reference spur model replica aggressor plots pictures clean
 
 all: typical
 
@@ -58,6 +58,10 @@ calibrate: layout
 # Sweep Cex and Lg on the extracted circuit and write design/match.csv
 match: layout
 	$(PYTHON) design/match.py --jobs 3
+
+# Run the supply bench with its aggressor transient at every corner, about 5 minutes a corner
+spur: layout
+	signoff sim $(CONFIG) supply --samples 0 --at aggressor=1 --out build/signoff/spur
 
 # Run the detector bench at reltol 1e-6 and a 10 ps step at tt and ss_hot, about 20 minutes each
 # Signoff refuses a second [spice] options, so the deck takes its tolerance and step as parameters.

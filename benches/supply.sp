@@ -97,6 +97,13 @@ Cnear12 bus12 vss 50f
 Rroute12 bus12 far12 450
 Cfar12 far12 vss 60f
 
+* aggressor transient, off in CI and on in make spur
+* The transient takes about 5 minutes a corner and no row judges its spur, so CI runs the
+* AC transfer alone and make spur runs both at every corner.
+.param aggressor=0
+Vaggressor aggressor_flag 0 {aggressor}
+Raggressor aggressor_flag 0 1k
+
 * solve with KLU, which runs the extracted netlist about a sixth faster than Sparse
 .options klu
 
@@ -110,25 +117,30 @@ save v(rfout) v(vss) v(vdd) v(board_vdd)
 ac dec 100 1meg 100meg
 wrdata supply_ac.dat v(rfout) v(vss) v(board_vdd)
 
-* aggressor transient, 200 ns to settle then one pattern period
+* write the settings, the aggressor's flag among them
+let run_aggressor = @vaggressor[dc]
 let window = pattern_period
 let stop = 200e-9 + window
 set stop_time = "$&stop"
-echo pattern_period $&pattern_period > supply.txt
+echo aggressor $&run_aggressor > supply.txt
+echo pattern_period $&pattern_period >> supply.txt
 echo window $&window >> supply.txt
 echo load 50 >> supply.txt
 
-* Keep the step ceiling at 50 ps, because ngspice's least step is 1e-11 of it and must stay
-* above the rounding of times near 1 us. A 10 ps ceiling stopped with timestep too small.
-tran 25p $stop_time 0 50p
+* aggressor transient, 200 ns to settle then one pattern period
+if run_aggressor > 0.5
+  * Keep the step ceiling at 50 ps, because ngspice's least step is 1e-11 of it and must stay
+  * above the rounding of times near 1 us. A 10 ps ceiling stopped with timestep too small.
+  tran 25p $stop_time 0 50p
 
-* write the record only if the transient reached its end
-let reached = time[length(time) - 1]
-if reached < $stop_time - 1e-12
-  echo Error: the transient stopped at $&reached s of $stop_time s
-else
-  linearize v(rfout) v(vss) v(vdd)
-  wrdata supply_tran.dat v(rfout) v(vss) v(vdd)
+  * write the record only if the transient reached its end
+  let reached = time[length(time) - 1]
+  if reached < $stop_time - 1e-12
+    echo Error: the transient stopped at $&reached s of $stop_time s
+  else
+    linearize v(rfout) v(vss) v(vdd)
+    wrdata supply_tran.dat v(rfout) v(vss) v(vdd)
+  end
 end
 .endc
 .end

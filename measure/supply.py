@@ -10,7 +10,7 @@ from measure.wrdata import read_wrdata
 AC_FILE = "supply_ac.dat"
 TRAN_FILE = "supply_tran.dat"
 SETTINGS_FILE = "supply.txt"
-KEYS = ("pattern_period", "window", "load")
+KEYS = ("aggressor", "pattern_period", "window", "load")
 OUTPUT = "v(rfout)"
 GROUND = "v(vss)"
 RAIL = "v(vdd)"
@@ -100,6 +100,13 @@ def figures(directory):
     frequency, decibels = transfer_db(read_wrdata(directory / AC_FILE))
     transfer, transfer_frequency = worst_transfer(frequency, decibels)
     say(f"{AC_FILE}: {len(frequency)} points, worst transfer {transfer:.4g} dB at {transfer_frequency / 1e6:.4g} MHz")
+    # Stop at the transfer when the bench ran no aggressor transient, which it says in its settings
+    if settings["aggressor"] not in (0, 1):
+        raise MeasureError(f"{SETTINGS_FILE} gives aggressor {settings['aggressor']:g}, not 0 or 1")
+    found = {"transfer_max_db": transfer, "transfer_peak_mhz": transfer_frequency / 1e6}
+    if settings["aggressor"] == 0:
+        say(f"{SETTINGS_FILE}: the aggressor transient was not run (aggressor 0), so no spur is measured; make spur runs it")
+        return found
     # Take whole pattern periods from the end of the record
     periods = whole_cycles(window, 1.0 / period, "the aggressor pattern")
     output, rail, step = window_record(read_wrdata(directory / TRAN_FILE), window)
@@ -114,8 +121,7 @@ def figures(directory):
     band, band_frequency = strongest(frequency, power, BAND_LOW, BAND_HIGH, "2.400 to 2.4835 GHz")
     say(f"{TRAN_FILE}: strongest line {spur:.4g} dBm at {spur_frequency / 1e6:.6g} MHz, in band {band:.4g} dBm at {band_frequency / 1e6:.6g} MHz")
     return {
-        "transfer_max_db": transfer,
-        "transfer_peak_mhz": transfer_frequency / 1e6,
+        **found,
         "spur_dbm": spur,
         "spur_mhz": spur_frequency / 1e6,
         "spur_band_dbm": band,

@@ -13,7 +13,7 @@ LOAD = 50.0
 PERIOD = 1e-6
 STEP = 25e-12
 STOP = 1.2e-6
-SETTINGS = {"pattern_period": "1E-06", "window": "1E-06", "load": 50}
+SETTINGS = {"aggressor": 1, "pattern_period": "1E-06", "window": "1E-06", "load": 50}
 
 
 def amplitude_of(dbm):
@@ -182,7 +182,8 @@ set wr_singlescale
 set wr_vecnames
 ac dec 20 1meg 100meg
 wrdata supply_ac.dat v(rfout) v(vss) v(board_vdd)
-echo pattern_period 1e-06 > supply.txt
+echo aggressor 1 > supply.txt
+echo pattern_period 1e-06 >> supply.txt
 echo window 1e-06 >> supply.txt
 echo load 50 >> supply.txt
 tran 25p 1.2u 0 50p
@@ -208,3 +209,17 @@ def test_ngspice_highpass(tmp_path):
     assert found["spur_dbm"] == pytest.approx(10 * math.log10(line**2 / (2 * LOAD) / 1e-3), abs=0.1)
     assert found["spur_mhz"] == pytest.approx(16)
     assert found["rail_peak_mv"] == pytest.approx(200, rel=1e-3)
+
+
+def test_transfer_alone_without_the_aggressor(tmp_path):
+    print("measuring the transfer alone when the bench ran no aggressor transient")
+    write_ac(tmp_path)
+    write_settings(tmp_path / "supply.txt", {**SETTINGS, "aggressor": 0})
+    found = figures_of(run_measure("supply", tmp_path))
+    assert "transfer_max_db" in found and "spur_dbm" not in found
+
+
+def test_aggressor_flag_must_be_zero_or_one(tmp_path):
+    print("refusing an aggressor flag that is neither 0 nor 1")
+    write_bench(tmp_path, settings={**SETTINGS, "aggressor": 0.5})
+    assert_refused(run_measure("supply", tmp_path), "not 0 or 1")
