@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/saddlenoise.toml
-BENCHES := sparam noise bias function detector twotone supply
+BENCHES := sparam noise bias function detector replica twotone supply model
 PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -19,7 +19,7 @@ install:
 typical: layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # Build each drawn block's GDS from its Magic script
