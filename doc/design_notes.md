@@ -174,7 +174,13 @@ The CI run of abc5876 took 87 minutes on 8 cores, most of it in 47 detector tran
 - The detector's tone-on window is now 186 to 226 ns, 176 ns after the tone, which is four of the gate network's 43.5 ns time constants (Rb with Cdc), in calibration and in every run. The tone is on for 216 ns in place of 230 ns, so this saves only about 6 %.
 - The sparam bench sweeps 2.2 to 2.8 GHz and 0.1 to 1.5 GHz in 0.5 MHz steps and 1.5 to 10 GHz in 5 MHz steps, every point one of the old 19801. A 5 MHz sweep everywhere read K 0.13 % high at tt, because K has a sharp least at 0.421 GHz. At tt, extracted, the figures match the old sweep to every printed digit (S21 12.6317 dB, S11 -11.9008 dB, K 3.07423, delta 0.992184).
 
-The function bench now ramps the supply with the tone off and starts the tone at 525 ns, five of the slowest 100 ns time constants after the ramp, so function_settling counts the time constants up to the tone (8.62 at tt, tau 58.0 ns). This does not save time. ngspice holds one greatest step for a whole transient, so the ramp and the settling still run at 10 ps, and they move every node, so they cost about as much as the tone. The run took 14.4 minutes at tt, extracted, about as long as the old 600 ns run. A coarse step before the tone needs a second transient that starts from the first one's state, which ngspice's control language does not give.
+The function bench now ramps the supply with the tone off and starts the tone at 525 ns, five of the slowest 100 ns time constants after the ramp, so function_settling counts the time constants up to the tone (8.62 at tt, tau 58.0 ns). At first this saved nothing. ngspice holds one greatest step for a whole transient, so the ramp and the settling still ran at 10 ps, and the run took 14.4 minutes at tt, extracted. The greatest step is now 1 ns, and a truncation tolerance (trtol) of 1 in place of 7 makes ngspice take about 50 steps a period once the tone starts. At tt that run took 4.0 minutes (3.3 with KLU) and read the gain 0.01 dB above the 10 ps run (12.7027 against 12.6925 dB, core current 3.8139 against 3.8137 mA). A 1 ns ceiling at the default trtol took 2.5 minutes but read 0.055 dB low, because linearize draws straight lines between about 20 points a period. Breakpoints every 10 ps under the tone held the gain but took 10.5 minutes.
+
+Three more changes cut the CPU time.
+
+- ngspice ran every simulation on two OpenMP threads, its default, because the configuration set no thread count. A 40 ns detector run took 49 s of wall time and 80 s of CPU on two threads and 49 s of wall time on one, so the configuration now sets one thread for every run.
+- The transients (detector, replica, function, twotone, supply) solve with KLU, which ran the same 40 ns detector run in 40 s in place of 49 s on one thread. The `sp` and noise benches keep Sparse, because ngspice's noise analysis refuses KLU.
+- The supply bench's aggressor transient took about 5 minutes a corner and no row judges its spur, so CI runs the bench's AC transfer alone, and `make spur` runs both at every corner.
 
 ## Detector step against its reference
 
