@@ -2,10 +2,11 @@
 
 import numpy as np
 
-from measure.detector import check_window, window_drift, window_mean
+from measure.detector import REFUSAL, check_window, window_drift, window_mean
 from measure.report import MeasureError, say
 from measure.settings import read_settings
 from measure.wrdata import read_wrdata
+from tester import procedure
 
 DATA_FILE = "replica.dat"
 SETTINGS_FILE = "replica.txt"
@@ -30,14 +31,11 @@ def settled_mean(time, values, start, end, label):
 
 def imon_figures(imon_ua):
     """Return imon_pass from the tester's own imon check on the reading, saying each reason."""
-    # Import the procedure here, because it imports the detector measurement
-    from tester import procedure
-
     try:
         windows = procedure.load_windows()
         reasons = procedure.imon_reasons(imon_ua, windows)
     except procedure.TesterError as error:
-        raise MeasureError(f"the tester procedure refused the imon reading: {error}") from None
+        raise MeasureError(f"{REFUSAL}: {error}") from None
     say(f"tester: imon {imon_ua:.6g} uA, window {windows.imon_low_ua:.4f} to {windows.imon_high_ua:.4f} uA")
     for reason in reasons:
         say(f"tester: FAIL because {reason}")
