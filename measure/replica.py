@@ -44,8 +44,8 @@ def imon_figures(imon_ua):
     return 0 if reasons else 1
 
 
-def figures(directory):
-    """Return replica_ua, core_ma, replica_error_pct and imon_pass from replica.dat and replica.txt."""
+def readings(directory):
+    """Return the settled imon in uA and core current in mA from replica.dat and replica.txt."""
     settings = read_settings(directory / SETTINGS_FILE, KEYS)
     table = read_wrdata(directory / DATA_FILE)
     table.require_scale("time")
@@ -59,11 +59,17 @@ def figures(directory):
     check_window(time, start, end, "reading")
     imon = settled_mean(time, table.real(IMON), start, end, "imon (uA)")
     core = settled_mean(time, table.real(CORE), start, end, "core current (mA)")
+    return float(imon), float(core)
+
+
+def figures(directory):
+    """Return replica_ua, core_ma, replica_error_pct and imon_pass from replica.dat and replica.txt."""
+    imon, core = readings(directory)
     # Compare imon with the core current over 100
     error = (imon / (core * 10.0) - 1.0) * 100.0
     return {
-        "replica_ua": float(imon),
-        "core_ma": float(core),
-        "replica_error_pct": float(error),
-        "imon_pass": imon_figures(float(imon)),
+        "replica_ua": imon,
+        "core_ma": core,
+        "replica_error_pct": error,
+        "imon_pass": imon_figures(imon),
     }

@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import detector, sparam  # noqa: E402
+from measure import replica as measure_replica  # noqa: E402
 from measure.reading import gain_read_db  # noqa: E402
 from measure.report import MeasureError  # noqa: E402
 from measure.settings import read_settings  # noqa: E402
@@ -127,25 +128,6 @@ def printed_figure(path, name):
     return number(found[0], f"{name} in {path}")
 
 
-def printed_anywhere(folder, name, tolerance):
-    """Return the figure `name = value` that run.log or post.log printed, once each at most and agreeing."""
-    pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.MULTILINE)
-    found = []
-    for path in (folder / "run.log", folder / "post.log"):
-        if not path.is_file():
-            continue
-        # Take at most one figure a log
-        values = pattern.findall(path.read_text(encoding="utf-8", errors="replace"))
-        if len(values) > 1:
-            raise DeriveError(f"{path} prints {name} {len(values)} times where once was expected")
-        found += [(path, number(value, f"{name} in {path}")) for value in values]
-    if not found:
-        raise DeriveError(f"{folder} prints {name} in neither run.log nor post.log")
-    if abs(found[0][1] - found[-1][1]) > tolerance:
-        raise DeriveError(f"{folder} prints {name} {found[0][1]} in run.log and {found[-1][1]} in post.log")
-    return found[0][1]
-
-
 def run_temperature(folder):
     """Return the temperature that the run's deck set with .temp."""
     path = require_file(folder / "run.sp")
@@ -203,7 +185,14 @@ def read_replica_run(name, folder):
     for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
         if line.startswith("Error:") and not line.startswith(f"Error: {detector.REFUSAL}"):
             raise DeriveError(f"{path} reports {line!r}, not the tester's refusal of stale windows")
-    replica = printed_anywhere(folder, "replica_ua", PRINTED_TOLERANCE_UA)
+    # Recompute imon from the record, and compare it with a printed figure where the post printed one
+    try:
+        replica, _ = measure_replica.readings(folder)
+    except MeasureError as error:
+        raise DeriveError(f"{folder}: {error}") from None
+    printed = re.findall(r"^replica_ua = (\S+)\s*$", path.read_text(encoding="utf-8", errors="replace"), re.MULTILINE)
+    if printed and abs(number(printed[-1], f"replica_ua in {path}") - replica) > PRINTED_TOLERANCE_UA:
+        raise DeriveError(f"{folder} printed replica_ua {printed[-1]} uA where replica.dat gives {replica:.6g} uA")
     if not replica > 0:
         raise DeriveError(f"{folder} prints replica_ua {replica} uA, not positive")
     return ReplicaRun(name, folder, run_temperature(folder), replica)

@@ -333,14 +333,19 @@ def write_detector_run(folder, temperature, s21_db, error_db, off_v=OFF_V, seed=
     (folder / "post.log").write_text(f"gain_read_db = {reading:.6g}\n")
 
 
+def write_replica_record(folder, replica_ua, core_ma=3.8):
+    """Write a replica record that holds imon and the core current steady from 0 to 300 ns, with its reading window."""
+    time = np.linspace(0.0, 300e-9, 301)
+    write_wrdata(folder / "replica.dat", "time", time, [("imon_ua", np.full(len(time), replica_ua)), ("core_ma", np.full(len(time), core_ma))])
+    write_settings(folder / "replica.txt", {"enable_time": "5e-9", "read_start": "200e-9", "read_end": "300e-9"})
+
+
 def write_replica_run(folder, temperature, replica_ua, seed=1):
-    """Write one replica run that prints its figures on run.log and the tester's imon check on post.log."""
+    """Write one replica run with its record and the tester's imon check on post.log."""
     folder.mkdir(parents=True)
     run_deck(folder, temperature, seed)
-    core_ma = 3.8
-    error_pct = (replica_ua / (core_ma * 10.0) - 1.0) * 100.0
-    (folder / "run.log").write_text(f"replica_ua = {replica_ua!r}\ncore_ma = {core_ma!r}\nreplica_error_pct = {error_pct!r}\n")
-    (folder / "post.log").write_text("imon_pass = 1\n")
+    write_replica_record(folder, replica_ua)
+    (folder / "post.log").write_text(f"replica_ua = {replica_ua!r}\nimon_pass = 1\n")
 
 
 def write_sparam_run(folder, band_db):
@@ -482,8 +487,9 @@ RUN_FAULTS = {
     "missing sweep": (lambda spec, draw: (spec / "sparam" / "cold" / "sparam.dat").unlink(), "sparam.dat is missing"),
     "missing post.log": (lambda spec, draw: (spec / "detector" / "cold" / "post.log").unlink(), "post.log is missing"),
     "missing run.sp": (lambda spec, draw: (spec / "detector" / "hot" / "run.sp").unlink(), "run.sp is missing"),
-    "garbled replica": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("replica_ua = 3x8\n"), "not a number"),
-    "replica printed twice": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("replica_ua = 38\nreplica_ua = 38\n"), "2 times"),
+    "garbled replica": (lambda spec, draw: (spec / "replica" / "hot" / "replica.dat").write_text(" time imon_ua core_ma\n 0 3x8 3.8\n"), "not a number"),
+    "replica window outside its record": (lambda spec, draw: write_settings(spec / "replica" / "hot" / "replica.txt",
+        {"enable_time": "5e-9", "read_start": "200e-9", "read_end": "400e-9"}), "not inside the record"),
     "garbled S21": (lambda spec, draw: (spec / "detector" / "hot" / "detector.txt").write_text(
         (spec / "detector" / "hot" / "detector.txt").read_text().replace("s21_db 12.0", "s21_db twelve")), "not a key and a number"),
     "stale post.log": (lambda spec, draw: (spec / "detector" / "cold" / "post.log").write_text("gain_read_db = 11.5\n"), "printed a gain reading"),
@@ -494,9 +500,9 @@ RUN_FAULTS = {
     "missing replica corner": (lambda spec, draw: remove(spec / "replica" / "cold"), "no run folder holds replica/cold"),
     "missing replica seed": (lambda spec, draw: remove(draw / "replica" / seed_name(3)), f"replica/{seed_name(3)}"),
     "replica deck faulted": (lambda spec, draw: (spec / "replica" / "hot" / "post.log").unlink(), "post.log is missing"),
-    "replica printed nowhere": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("core_ma = 3.8\n"), "in neither run.log nor post.log"),
-    "replica logs disagree": (lambda spec, draw: (spec / "replica" / "hot" / "post.log").write_text("replica_ua = 39.0\n"), "in run.log and"),
-    "replica negative": (lambda spec, draw: (spec / "replica" / "hot" / "run.log").write_text("replica_ua = -41.0\n"), "not positive"),
+    "replica record missing": (lambda spec, draw: (spec / "replica" / "hot" / "replica.dat").unlink(), "replica.dat is missing"),
+    "replica printed against its record": (lambda spec, draw: (spec / "replica" / "hot" / "post.log").write_text("replica_ua = 39.0\n"), "where replica.dat gives"),
+    "replica negative": (lambda spec, draw: write_replica_record(spec / "replica" / "hot", -41.0), "not positive"),
     "replica at the wrong temperature": (lambda spec, draw: run_deck(spec / "replica" / "hot", 27.0, 1), "ran at 27 C"),
     "replica post failed": (lambda spec, draw: (spec / "replica" / "hot" / "post.log").write_text("Error: the replica has not settled\n"), "not the tester's refusal"),
     "seed of another draw": (lambda spec, draw: run_deck(draw / "replica" / seed_name(2), 27.0, 2), "ran with seed 2, not"),
