@@ -35,8 +35,9 @@ Rforce force imon 10
 Vcalibration calibration 0 {calibration_db}
 
 * solver tolerance and greatest step of the transient, which make reference runs at 1e-6 and 10 ps
-* The step is a 1.5 mV shift on a 0.31 V node, so reltol 1e-4 reads it up to 3.5 % off (design notes).
-.param detector_reltol = 1e-4
+* The step is a 1.7 mV shift on a 0.31 V node, so reltol 1e-4 read it 2.1 % off at ss_hot, and
+* the bench takes 5e-5, which holds it within 1 % of the reference (design notes).
+.param detector_reltol = 5e-5
 .param detector_step = 10p
 Vtolerance tolerance 0 {detector_reltol}
 Vstep step 0 {detector_step}
