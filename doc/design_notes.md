@@ -184,13 +184,20 @@ Three more changes cut the CPU time.
 
 ## Detector step against its reference
 
-`make reference` runs the detector bench at reltol 1e-6 with a 10 ps greatest step at tt and ss_hot. Signoff refuses a second [spice] options in a configuration that includes this one, so the deck takes its tolerance and step as parameters (detector_reltol, detector_step) and the target sets them with `--at`. The runs below were made with `signoff sim` on commit 74008aa's deck, one core each.
+`make reference` runs the detector bench at reltol 1e-6 with a 10 ps greatest step at tt and ss_hot. Signoff refuses a second [spice] options in a configuration that includes this one, so the deck takes its tolerance and step as parameters (detector_reltol, detector_step) and the target sets them with `--at`. The first runs, with `signoff sim` on the deck of commit 74008aa before the match was retuned, two ngspice threads and Sparse, gave these steps.
 
-| Run, extracted, window 186 to 226 ns | tt step | ss_hot step | CPU at tt, at ss_hot |
-|---|---|---|---|
-| reference, reltol 1e-6, 10 ps | 1.5563 mV | 0.95417 mV | 15.7 min, 16.3 min |
-| CI bench, reltol 1e-4, 10 ps | 1.5609 mV (+0.30 %) | 0.98767 mV (+3.5 %) | 4.4 min, 6.8 min |
-| reltol 3e-5, 20 ps | not run | 0.93317 mV (-2.2 %) | not run, 7.8 min |
-| reltol 1e-5, 20 ps | stopped unfinished | stopped unfinished | over 9.5 min, over 7.2 min |
+| Run, extracted, window 186 to 226 ns | tt step | ss_hot step |
+|---|---|---|
+| reference, reltol 1e-6, 10 ps | 1.5563 mV | 0.95417 mV |
+| CI bench, reltol 1e-4, 10 ps | 1.5609 mV (+0.30 %) | 0.98767 mV (+3.5 %) |
+| reltol 3e-5, 20 ps | not run | 0.93317 mV (-2.2 %) |
+| reltol 1e-5, 20 ps | stopped unfinished | stopped unfinished |
 
-The CI bench holds 1 % at tt but not at ss_hot, and no setting that a CI run can afford holds it there. The error is the solver's, not the step's: at reltol 1e-4 a smaller step reads further off, as the entry on the solver's tolerance showed. The bench therefore keeps reltol 1e-4 and 10 ps, and its figures still carry up to 3.5 % (0.15 dB) of numerical error, which the tester's remaining error takes in. Holding 1 % would cost about 10 CPU-minutes a detector run, 270 for the 27 runs of CI.
+The error is the solver's, not the step's: at reltol 1e-4 a smaller step reads further off, as the entry on the solver's tolerance showed. On the retuned match, with one thread and KLU, `make reference` and single `signoff sim` runs at tt and ss_hot gave the table below, so the bench now takes reltol 5e-5 with its 10 ps step. A run at 5e-5 took 2.4 minutes at ss_hot and 3.1 at tt on a busy machine, no longer than one at 1e-4.
+
+| Run, extracted, window 186 to 226 ns | tt step | ss_hot step |
+|---|---|---|
+| reference, reltol 1e-6, 10 ps | 1.6864 mV | 1.0321 mV |
+| reltol 1e-4, 10 ps | 1.6881 mV (+0.10 %) | 1.0535 mV (+2.1 %) |
+| reltol 5e-5, 10 ps, the CI bench | 1.6846 mV (-0.10 %) | 1.0361 mV (+0.40 %) |
+
