@@ -1,7 +1,6 @@
 """Datasheet plots."""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,12 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.detector import KEYS, SETTINGS_FILE  # noqa: E402
+from measure.detector import KEYS, SETTINGS_FILE, tone_means  # noqa: E402
+from measure.reading import gain_read_db  # noqa: E402
 from measure.report import MeasureError  # noqa: E402
 from measure.settings import read_settings  # noqa: E402
-from measure.wrdata import NUMBER  # noqa: E402
+from measure import sparam  # noqa: E402
 from measure.sparam import determinant, rollett_k  # noqa: E402
-from measure.wrdata import read_wrdata  # noqa: E402
 
 CONFIGURATION = "signoff/saddlenoise.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_cold_passive_high", "ss_hot_passive_low", "ff_hot_passive_low"]
@@ -41,14 +40,6 @@ def simulate(bench):
     return RUNS / f"saddlenoise.sim.{bench}" / "spec" / bench
 
 
-def printed(path, name):
-    """Return the figure `name = number` that a log printed, which must be there once."""
-    found = [match.group(1) for match in re.finditer(rf"^{name} = ({NUMBER.pattern})$", path.read_text(), re.MULTILINE)]
-    if len(found) != 1:
-        raise MeasureError(f"{path} prints {name} {len(found)} times, where once was expected")
-    return float(found[0])
-
-
 def pyplot():
     """Return matplotlib's pyplot on a file back end."""
     import matplotlib
@@ -62,9 +53,9 @@ def plot_sparam(folder, path):
     plt = pyplot()
     figure, (gain, match, stability) = plt.subplots(1, 3, figsize=(12, 3.6), dpi=100)
     for corner in CORNERS:
-        table = read_wrdata(folder / corner / "sparam.dat")
-        frequency = table.scale / 1e9
-        s11, s21, s12, s22 = (table.complex(name) for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2"))
+        points, parameters = sparam.merged_sweeps(folder / corner)
+        frequency = points / 1e9
+        s11, s21, s12, s22 = parameters
         near = (frequency >= 2.0) & (frequency <= 2.9)
         gain.plot(frequency[near], 20 * np.log10(abs(s21[near])), label=corner)
         match.plot(frequency[near], 20 * np.log10(abs(s11[near])), label=corner)
@@ -95,10 +86,11 @@ def plot_detector(folder, path):
     windows = load_windows()
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
-        log = folder / corner / "post.log"
-        s21 = read_settings(folder / corner / SETTINGS_FILE, KEYS)["s21_db"]
-        # Correct with the committed windows, which may be newer than the run's own post
-        read = printed(log, "gain_read_db")
+        settings = read_settings(folder / corner / SETTINGS_FILE, KEYS)
+        s21 = settings["s21_db"]
+        # Read the gain from the record and correct it with the committed windows, which may be newer than the run's own post
+        off, on = tone_means(folder / corner, settings)
+        read = float(gain_read_db(on - off, settings["calibration_db"], settings["pin_dbm"]))
         corrected = read - windows.error_db(run_temperature(folder / corner))
         axis.plot(s21, read, "o", markerfacecolor="none", color="C0")
         axis.plot(s21, corrected, "s", color="C1")
@@ -124,14 +116,20 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's S-parameter and detector plots.")
     parser.add_argument("--only", choices=["sparam", "detector"], help="make one plot")
     parser.add_argument("--reuse", action="store_true", help="plot the runs that signoff sim left in build/signoff, running nothing")
+    parser.add_argument("--runs", type=Path, help="plot the runs of a spec folder, such as build/windows/corners/spec from make windows, running nothing")
     options = parser.parse_args(arguments)
     try:
         # Run each bench, or take the runs already made
         for bench, plot, path in (("sparam", plot_sparam, SPARAM_PLOT), ("detector", plot_detector, DETECTOR_PLOT)):
             if options.only not in (None, bench):
                 continue
-            folder = RUNS / f"saddlenoise.sim.{bench}" / "spec" / bench if options.reuse else simulate(bench)
-            if options.reuse:
+            if options.runs:
+                folder = options.runs.resolve() / bench
+            elif options.reuse:
+                folder = RUNS / f"saddlenoise.sim.{bench}" / "spec" / bench
+            else:
+                folder = simulate(bench)
+            if options.reuse or options.runs:
                 say(f"plots: reusing the {bench} runs in {folder.relative_to(ROOT)}")
             plot(folder, path)
             say(f"plots: wrote {path.relative_to(ROOT)}")

@@ -9,9 +9,9 @@ A cascode, inductively degenerated common-source stage sits behind the pad. An o
 | Block | What it holds | Sizes and reason |
 |---|---|---|
 | esd_clamp | 60 um pad on met5, gate-off nfet to vss, gate-off pfet to vdd | 34 fingers of 5 um each, 258 to 301 fF with the pad at 2.45 GHz over the corners, extracted |
-| lna_core | Cdc, Cex, M1, cascode M2 | Cdc 2.9 pF, Cex 297 fF, M1 and M2 150 um as 200 fingers of 0.75 um at L 0.15, in common-centroid rows |
+| lna_core | Cdc, Cex, M1, cascode M2 | Cdc 2.9 pF, Cex 247 fF (chosen on the extracted circuit by `make match`), M1 and M2 150 um as 200 fingers of 0.75 um at L 0.15, in common-centroid rows |
 | bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 15 kohm, degeneration 7.9 ohm in 15 high-resistance poly strips |
-| tank_match | Ld to vdd, tap C1 and C2 with 1 ohm under C2 | Ld 7.25 nH at Q 10, C1 0.55 pF, C2 1.4 pF |
+| tank_match | Ld to vdd, tap C1 and C2 with 1 ohm under C2 | Ld 7.29 nH at Q 10, centring S21 on 2.442 GHz at tt, C1 0.55 pF, C2 1.4 pF |
 | detector | weak-inversion source follower behind a 0.46 divider, 500 ohm output filter | 40 um follower at 15 uA, Cc and Cg 207 fF each |
 | current_replica | copy of 60 of M1's unit fingers with its cascode, 30:1 pfet mirror, 1:1 nfet mirror, switch to imon, test_en inverter | 1.14 mA in the copy, 38 uA into imon at 1.2 V forced |
 
@@ -36,7 +36,7 @@ Ls (2.725 nH) and Ld are lumped inductor models with a Q of 10, outside the draw
 
 ## Connecting the amplifier
 
-Lg is 6.1 nH in all, a 5.1 nH E24 SMT inductor with a Q of 75 or more on the board and the 1 nH bond wire to rfin. Use a 5 % part. With Lg 5 % under or over, S11 stays at or under -9.4 dB in band at every corner and crossing (row s11_lg_tolerance), against the specification's -8 dB. Return the 50 ohm source to board ground.
+Lg is 6.1 nH in all, a 5.1 nH E24 SMT inductor with a Q of 75 or more on the board and the 1 nH bond wire to rfin. Use a 5 % part. With Lg 5 % under or over, S11 stays at or under -9.0 dB in band at every locked corner and project crossing (row s11_lg_tolerance, worst at ff_cold with Lg 5 % low), against the specification's -8 dB. Return the 50 ohm source to board ground.
 
 Take rfout into the next stage's 50 ohm on the die, returned to die vss rather than to board ground, because a load returned through the down-bonds couples the output back to the input at several GHz. Down-bond vss with several bonds (the benches use 0.2 nH and 0.05 ohm). vdd comes through one bond wire shared with the digital baseband, whose own 100 pF decoupling the benches include.
 
@@ -95,6 +95,12 @@ Re[Zin] and Re[Zopt] do reach 50 ohm together, but only at about Cex 1.9 pF and 
 ![NF along the constant-current locus](../design/locus.png)
 
 ![Re[Zin] and Re[Zopt] over Cex and Ls](../design/locus_map.png)
+
+The locus runs on the schematic with the pad's estimates, so its figures above are schematic. The drawn gate wiring (about 62 fF from gate to source and 39 fF from gate to vss) moves the noise optimum, so Cex and Lg are chosen again on the extracted circuit by `make match` (results in `design/match.csv`). The sweep runs the match bench through `signoff sim` with a trial capacitor beside the drawn Cex, scaled with the kit's MIM corner, over Cex and the E24 values of Lg at tt. It takes the least NF at 2.45 GHz that keeps S11 at most -10 dB at tt, then checks that trial at every locked corner and project crossing with Lg 5 % either way against -9 dB, one dB inside the specification's limit. The Lg tolerance at ff_cold, where the cap-low MIM and the fast device lift Re[Zin], bounds how far Cex can fall. The sweep on the 297 fF drawing chose 257 fF, the sweep on that drawing chose 247 fF, and the sweep on the 247 fF drawing keeps it. Drawn and extracted at 247 fF, the match bench gives NF 2.14 dB at tt and S11 no worse than -9.00 dB with Lg 5 % either way. Rerun `make match` after any change at the input.
+
+### Bias current and power
+
+The mirror runs at 1:2, so the bias diode draws 1.9 mA of the 5.8 mA that the macro takes from vdd (10.4 mW at tt). A 1:10 mirror would bring the supply power to about 7.7 mW, but the core current's mismatch spread would rise from about 2.7 % to 5.1 % per sigma, since the diode's threshold mismatch falls only with its area. The core's RF figures move little with its current (about 0.08 dB of NF and 0.17 dB of S21 for 10 % of current), so the ratio is held by the core current window and not by the RF figures. These figures are the design review's arithmetic, not a simulation kept here.
 
 ## Test mode
 
