@@ -104,13 +104,13 @@ The mirror runs at 1:2, so the bias diode draws 1.9 mA of the 5.8 mA that the ma
 
 ## Test mode
 
-Raise test_en to enable the detector and the replica. The replica copies the core current at 1:100 into imon, and the detector's DC output steps up by about 1.56 mV at tt when a -30 dBm tone reaches the input. Test mode draws about 1.2 mA more from vdd, most of it in the replica's copy, which runs 60 of M1's unit fingers at 1.14 mA so that its mismatch averages down before a 30:1 mirror divides it. imon follows the bias mirror, which sets M1's gate, and not the resistor corner, so from ff_cold to ff_cold_passive_high the core current rises 4 % while imon holds.
+Raise test_en to enable the detector and the replica. The replica copies the core current at 1:100 into imon, and the detector's DC output steps up by about 1.68 mV at tt when a -30 dBm tone reaches the input. Test mode draws about 1.2 mA more from vdd, most of it in the replica's copy, which runs 60 of M1's unit fingers at 1.14 mA so that its mismatch averages down before a 30:1 mirror divides it. imon follows the bias mirror, which sets M1's gate, and not the resistor corner, so from ff_cold to ff_cold_passive_high the core current rises 4 % while imon holds.
 
 ### Tester procedure
 
 1. Set the part at its test temperature, between -40 and 85 C, power it and give it iref.
 2. Raise test_en and force 1.2 V on imon. Read the current into imon in uA.
-3. With no tone, read det_out with a DC meter (10 Mohm with 10 pF). Wait at least 150 ns after any change, so that det_out settles within a tenth of the step.
+3. With no tone, read det_out with a DC meter (10 Mohm with 10 pF). Wait at least 180 ns after any change, four of the gate network's 43.5 ns time constants (Rb with Cdc), as the benches do.
 4. Apply a -30 dBm tone at 2.45 GHz from the 50 ohm source through Lg, and read det_out again.
 5. Run the procedure on the three readings and the temperature:
 
@@ -118,12 +118,12 @@ Raise test_en to enable the detector and the replica. The replica copies the cor
 python3 -m tester --off 0.309127 --on 0.310686 --imon-ua 38.39 --temp 27
 ```
 
-It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8020 dB + 30 dB, where 10.8020 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.3099 - 0.011327 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `doc/crossings.md`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
+It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8164 dB + 30 dB, where 10.8164 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.2803 - 0.011208 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `design/crossings.toml`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
 
 | Window | Value | Made of |
 |---|---|---|
-| corrected gain | at least 9.064 dB | the specification's 8 dB, 0.532 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.532 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
-| imon | 32.83 to 45.81 uA | the replica's spread over the corners, the crossings and 20 seeds at tt, 36.63 to 42.01 uA, and 3.8 uA either side |
+| corrected gain | at least 8.937 dB | the specification's 8 dB, 0.407 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.530 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
+| imon | 29.64 to 45.63 uA | the replica bench's spread over the corners and crossings, 36.63 uA (ss_cold) to 38.64 uA (ff_hot_passive_low), and five sigma of the second draw of 20 seeds (1.398 uA) either side |
 
 The tester screens the gain and the replica's ratio. It does not screen the core current. The core current's mismatch spread, 2.6 % per sigma over 20 seeds at tt extracted (Design notes, Extracted fingers spread twice as far as the schematic), is wider than the replica can resolve.
 
@@ -138,11 +138,9 @@ The procedure judges only readings that a good part can give. It stops with an e
 
 So a reading typed in mV, det_out stuck at a rail or a negative voltage is an error, never a pass. The windows file names the run that set each bound.
 
-The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit ef22f8e on 2026-12-24: the detector bench at every corner and over 20 seeds at tt, the sparam bench at every corner, and both benches at the six crossings of `doc/crossings.md`. The detector bench's step carries about 4 % of numerical error at its reltol of 1e-4. At ss_hot it read 0.986 mV where runs at reltol 1e-6 read 0.952 mV with a 10 ps step and 0.953 mV with 5 ps, so part of the 0.532 dB of remaining error is the bench's own. Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector.
+The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit a74421d on 2026-12-24, extracted: the detector, sparam and replica benches at the four locked corners, the three project crossings and the three crossings of `design/crossings.toml`, and the detector and replica benches over 20 seeds at tt drawn with `--seed 2027`, a draw apart from the one that tester_accepts judges in CI. The tone-off bounds (0.168 to 0.446 V) and the gain bound (16.68 dB) come from the same runs. The detector bench reads its step within 0.4 % of a reltol 1e-6 reference at tt and ss_hot (Design notes, Detector step against its reference). Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector.
 
-`make windows` now derives the windows from runs of its own, in `build/windows/`. It runs the detector, sparam and replica benches at every corner and crossing, and the detector and replica benches over 20 seeds at tt drawn with `--seed 2027`, a draw apart from the one that tester_accepts judges. The imon window then spans the replica bench's lowest and highest readings at the corners and crossings, widened on each side by five sigma of that draw, and the generator refuses a window that would pass a replica at half or twice its ratio. The figures in the table are still those of the runs of ef22f8e. That file holds no bounds and no draw, so the procedure refuses it until `make windows` writes the windows again.
-
-The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over 20 seeds at tt. The replica planted at 1:50 (the divider typed as 15 units) reads 75.2 uA at tt and fails on imon. A replica at half its ratio (the divider typed as 60 units) reads 19.6 uA at tt and 18.6 uA at ss_cold, also outside the window, in a scratch operating-point run of the whole circuit that is not kept.
+The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over CI's own 20 seeds at tt, which did not make the windows. The replica bench runs the tester's imon check alone and prints imon_pass (row replica_imon, 20 seeds at tt and every corner). The replica planted at 1:50 (the divider typed as 15 units) reads 75.2 uA at tt on the replica bench and fails both replica_error and replica_imon. A replica at half its ratio reads about 19 uA, outside the window, which derive.py checks for both half and twice the ratio.
 
 Before the temperature correction, the calibrated reading lies within 0.04 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.30 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of abc5876). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --reuse` after `make windows`).
 
@@ -150,7 +148,7 @@ Before the temperature correction, the calibrated reading lies within 0.04 dB of
 
 ### Limits of the test
 
-A single reading at 2.45 GHz cannot see the shape of the band. The threshold guards a part whose band slopes as the corners and crossings do (0.53 dB at most). A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times as much, and the threshold rejects it by only 0.064 dB. In the windows of ef22f8e the tester_accepts row judges the same 20 seeds that set the imon window, so it shows that the windows and the runs agree, not a yield. Windows from `make windows` with its own draw are judged by seeds that did not make them. Over those seeds the replica reads -4.3 to +8.7 % off core_ma / 100 (row replica_error, -10 to +10 %).
+A single reading at 2.45 GHz cannot see the shape of the band. The threshold guards a part whose band slopes as the corners and crossings do (0.53 dB at most). A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times as much, and with the windows of a74421d it passes, because the threshold is 8.937 dB. Its pytest stays in as a listed miss (tester_band_edge in `signoff/pending`). Catching such a part needs a second tone near a band edge, which the two-reading procedure does not have.
 
 ## Model for system simulation
 

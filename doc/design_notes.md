@@ -143,6 +143,8 @@ The first cut of that divider used pfet units of 4 um at L 1, whose diode droppe
 
 The gain threshold is 8 dB plus the error that remains of the detector's reading after the temperature fit plus the worst fall of S21 from 2.45 GHz to a band edge. The first windows, from the CI run of commit 55fe3cb with the two-finger replica, gave 8 + 0.378 + 0.531 = 8.909 dB, so a part that reads 9.0 dB at 2.45 GHz with 7.5 dB at a band edge passed, and its pytest failed. The windows from the runs of commit ef22f8e give 8 + 0.532 + 0.532 = 9.064 dB, and the pytest passes by 0.064 dB. The remaining error grew mostly at ff_cold_passive_high, and part of it is the detector bench's numerical error (next entry), so this is a thin margin and not a design change. Such a part slopes three times more than any corner or crossing. Catching it with certainty needs a second tone near a band edge, which the two-reading procedure does not have.
 
+The windows of commit a74421d, from the retuned match with the detector at reltol 5e-5 and a second draw of seeds, give 8 + 0.407 + 0.530 = 8.937 dB. The remaining error fell because the bench's own numerical error at ss_hot fell from about 2 % to 0.4 % of the step, so the threshold now lies under 9 dB and the band-edge pytest fails. It stays in as a listed miss (tester_band_edge in `signoff/pending`). Raising the threshold by hand to cover it would fail good parts that read near the worst corner, so it is not done.
+
 ## Detector step moved with the solver's tolerance
 
 Adding the 60-finger replica, which carries no RF, moved the detector's step at ss_hot from 0.942 to 0.986 mV and at ff_cold_passive_high by 5 %. Runs at ss_hot with the bench's 10 ps step and 5 ps, at reltol 1e-4 and 1e-6, show why: at reltol 1e-6 the step is 0.952 mV at 10 ps and 0.953 mV at 5 ps, while at reltol 1e-4 it is 0.986 mV at 10 ps and 1.117 mV at 5 ps. The step is a 1 mV rectified shift on a 0.34 V node, only a few times the solver's relative tolerance there. At reltol 1e-6 one run takes about 23 minutes against 5, too long for the 47 detector runs of CI with the replica fault, so the bench keeps reltol 1e-4 and its figures carry about 4 % (0.17 dB) of numerical error, which the tester's remaining error takes in.
