@@ -106,7 +106,7 @@ plots: layout
 	$(PYTHON) design/plots.py
 
 pictures: layout
-	$(PYTHON_EXE) design/layout_pictures.py
+	$(PYTHON) design/layout_pictures.py
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -24,40 +24,62 @@ The pictures are drawn from the GDS by design/layout_pictures.py (`make pictures
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit abc5876 (2026-12-24), unless a row names another run. The whole-circuit rows run on the four drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
+Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 30ad479 (2026-12-24), unless a row names another run. The whole-circuit rows run on the four drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
-| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 12.6 dB | 10.8 dB at ss_hot |
-| NF at 2.45 GHz | at most 5.0 dB (stretch 3.0 dB) | 2.38 dB | 3.48 dB at ss_hot |
-| S11 at the board side of Lg, greatest in band | at most -8 dB (stretch -10 dB) | -11.9 dB | -10.0 dB at ss_hot_passive_low |
-| S11 with Lg 5 % under or over | at most -8 dB | | -9.4 dB at ss_hot_passive_low, Lg 6.405 nH |
+| S21, least over 2.400 to 2.4835 GHz | at least 8 dB | 13.0 dB | 11.1 dB at ss_hot |
+| NF at 2.45 GHz, from .noise | at most 5.0 dB (stretch 3.0 dB) | 2.14 dB | 3.14 dB at ss_hot |
+| NF less NFmin at the board, both from sp noise | stretch, at most 0.25 dB | 0.41 dB, unmet | tt only |
+| S11 at the board side of Lg, greatest in band | at most -8 dB (stretch -10 dB) | -11.5 dB | -9.6 dB at ff_cold |
+| S11 with Lg 5 % under or over | at most -8 dB | -11.1 dB | -9.0 dB at ff_cold, Lg 5.795 nH |
 | Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB at ss_hot |
-| Detector gain error after calibration at tt | at most 2.5 dB | 0.04 dB (20 seeds) | 1.30 dB at ff_cold_passive_high |
-| IIP3, two-tone at 2.44 and 2.46 GHz | at least -12 dBm | +4.6 dBm | tt only |
+| Detector gain error after calibration at tt | at most 2.5 dB | 0.03 dB (20 seeds) | 1.14 dB at ff_cold_passive_high |
+| IIP3, two-tone at 2.44 and 2.46 GHz | at least -12 dBm | +4.4 dBm | tt only |
 | Supply power, test mode off, iref included | at most 14.4 mW | 10.4 mW | tt only |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.07 | 2.59 at ff_cold |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.22 | 2.71 at ff_cold |
 | abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 at ss_hot |
-| Whole-circuit tone gain from a supply ramp | at least 8 dB | 12.7 dB | 11.1 dB at ss_hot |
-| Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.72 to 3.94 mA |
-| Bias settling, slowest time constants before the tone window | at least 5 | 9.2 | 6.7 at ff_cold_passive_high |
-| Model's S21 at 2.45 GHz against the whole circuit | at most 1 dB | 0.008 dB | 0.089 dB at ss_hot_passive_low |
-| Model's own S21 at 2.45 GHz | at least 8 dB | 12.7 dB | 11.1 dB at ss_hot |
+| Whole-circuit tone gain from a supply ramp | at least 8 dB | 13.1 dB | 11.4 dB at ss_hot |
+| Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.72 to 3.95 mA |
+| Bias settling, slowest time constants before the tone window | at least 5 | 8.8 | 6.4 at ff_cold_passive_high |
+| M1's gate DC voltage after the supply ramp | at least 0.5 V | 0.917 V | 0.854 V at ff_hot_passive_low |
+| Model's S21 at 2.45 GHz against the whole circuit | at most 1 dB | 0.015 dB | 0.031 dB at ff_cold_passive_high |
+| The same with Lg 5 % under or over | at most 1 dB | 0.015 dB at Lg 6.405 nH | tt only |
+| Model's S11, greatest in band, against the whole circuit | at most 0.5 dB | 0.025 dB | 0.071 dB at ff_cold_passive_high |
+| Model's NF at 2.45 GHz against the noise bench | at most 0.5 dB | 0.165 dB | 0.230 dB at ff_cold_passive_high |
+| Model's own S21 at 2.45 GHz | at least 8 dB | 13.1 dB | 11.5 dB at ss_hot |
 | Tester passes the simulated part, 20 seeds at tt | every seed | 20 of 20 | tt only |
-| Replica against core_ma / 100, 20 seeds at tt | -10 to +10 % | -4.3 to +8.7 % | tt only |
-| Core current over 20 mismatch seeds at tt | 3.61 to 3.99 mA | 3.59 to 3.95 mA, unmet | tt only |
-| Core current over 20 seeds at both crossings | 3.61 to 3.99 mA | | 3.53 to 4.10 mA, unmet |
+| Replica against core_ma / 100, 20 seeds at tt | -10 to +10 % | -3.6 to +8.3 % | tt only |
+| Tester's imon check on the replica bench, 20 seeds at tt | every seed | 20 of 20 | tt only |
+| Core current over 20 mismatch seeds at tt | 3.61 to 3.99 mA | 3.6096 to 3.92 mA, unmet | tt only |
+| Core current over 20 seeds at both crossings | 3.61 to 3.99 mA | | 3.55 to 4.08 mA, unmet |
 
-The planted faults are all caught in the same run: the tank-tap slip fails S21 and the model's S21, and the replica typed at 1:50 fails the tester. Each drawn block also passes its own configuration (`signoff run signoff/BLOCK.toml`, DRC, LVS and one row on the extracted block at tt, ss_hot and ff_cold), and the pad-via slip fails the clamp's LVS.
+The model's NF leaves out the kit's 1/f noise, which the whole circuit's `.noise` counts at 2.45 GHz, so most of its 0.165 dB at tt is that share (see the datasheet, Noise figure and its limits).
+
+The planted faults are all caught in the same run. The tank-tap slip fails S21 and the model's S21. The replica typed at 1:50 fails replica_error and replica_imon on the replica bench, so the tester's own imon check rejects a replica at the wrong ratio. Each drawn block also passes its own configuration (`signoff run signoff/BLOCK.toml`, DRC, LVS and one row on the extracted block at tt, ss_hot and ff_cold), and the pad-via slip fails the clamp's LVS.
 
 | Block | Row | Limit | tt | ss_hot | ff_cold | Area |
 |---|---|---|---|---|---|---|
 | esd_clamp | pad and clamp Cp at 2.45 GHz | at least 250 fF | 277.6 fF | 300.6 fF | 257.1 fF | 4070 um2 |
-| lna_core | gm from gate to drain at 3.8 mA | at least 16.2 mS | 19.0 mS | 18.4 mS | 19.6 mS | 3824 um2 |
+| lna_core | gm from gate to drain at 3.8 mA | at least 16.2 mS | 18.7 mS | 18.0 mS | 19.4 mS | 3758 um2 |
 | bias_mirror | diode gate voltage at 1.9 mA | 0.871 to 0.962 V | 0.916 V | 0.949 V | 0.884 V | 5122 um2 |
 | detector | det_out step for 56 mV at rfout | 2.32 to 3.49 mV | 2.74 mV | 2.58 mV | 3.13 mV | 1426 um2 |
 
-The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it is not signed off. Two rows are unmet on the extracted blocks and listed in `signoff/pending` with their best figures: the core current over mismatch at tt and at the crossings. The kit scales each finger's threshold mismatch and corner shift by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did. The attempts are in `doc/design_notes.md`. Every block's crossing figures are in `doc/crossings.md`. The datasheet (`doc/datasheet.md`) is the user guide: how you connect the amplifier, the tester procedure and the model.
+The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it is not signed off. Two rows are unmet on the extracted blocks and listed in `signoff/pending` with their best figures: the core current over mismatch at tt and at the crossings. The kit scales each finger's threshold mismatch and corner shift by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did. The attempts are in `doc/design_notes.md`. The stretch row of NF less NFmin is printed and gates nothing, and it is listed there too. Every block's crossing figures are in `doc/crossings.md`. The datasheet (`doc/datasheet.md`) is the user guide: how you connect the amplifier, the tester procedure and the model.
+
+### CI run time
+
+The same CI run took these times on a machine with 8 cores, with patience 1 and one ngspice thread a run. They are records of one run, not timed tests.
+
+| Measure | Value |
+|---|---|
+| Wall time of `.ci/run`, installs included | 22 min 26 s |
+| CPU time of `.ci/run`, user and system, from /usr/bin/time | 160 CPU-minutes |
+| Sum over its simulations, from each run folder's first and last file times | 158 CPU-minutes |
+| The detector bench's 27 runs, the greatest share | 92 CPU-minutes |
+| One extracted detector run at tt | 3.2 minutes |
+
+The CPU-minutes sit about 5 % over the aim of about 150, so `ci_time` stands in `signoff/pending`. On a machine with 2 cores the run would take about 80 minutes by this arithmetic, inside the 120 minutes in which a CI run must finish.
 
 ## Use
 
@@ -90,7 +112,7 @@ make model
 Judge a part on the production tester from its three readings and the test temperature (the datasheet gives the steps):
 
 ```
-python3 -m tester --off 0.309127 --on 0.310686 --imon-ua 38.39 --temp 27
+python3 -m tester --off 0.309127 --on 0.310811 --imon-ua 38.39 --temp 27
 ```
 
 Other targets regenerate committed design data from their generators:
@@ -105,7 +127,7 @@ Other targets regenerate committed design data from their generators:
 | `make crossings` | doc/crossings.md | each block's shortest bench at six crossings, outside CI |
 | `make plots` | doc/sparam_corners.png, doc/detector_reading.png | the sparam and detector benches at every corner (`python3 design/plots.py --runs build/windows/corners/spec` plots the runs of `make windows` instead) |
 | `make model` | doc/nf_band.png | the model at every corner |
-| `make pictures` | doc/layout_*.png | the GDS, with the klayout module of `$PYTHON_EXE` |
+| `make pictures` | doc/layout_*.png | the GDS, with the klayout module of `$(PYTHON)` |
 | `make aggressor` | benches/aggressor.spice | a seeded pattern for the supply bench |
 
 Rerun `make match` after any change at the input, and `make calibrate` and then `make windows` after any change to the LNA, the detector or the replica.

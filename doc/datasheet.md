@@ -44,31 +44,31 @@ The chip's bias generator must source 1.9 mA into iref. The pin is the bias diod
 
 ## Normal operation
 
-Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit abc5876 (2026-12-24). They are simulated on the four drawn blocks extracted together.
+Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 30ad479 (2026-12-24). They are simulated on the four drawn blocks extracted together.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, least in band | at least 8 dB | 12.6 dB | 10.8 dB | 11.9 dB | 12.4 dB |
-| NF at 2.45 GHz, from .noise | at most 5.0 dB | 2.38 dB | 3.48 dB | 2.08 dB | 1.46 dB |
-| S11 at the board side of Lg, greatest in band | at most -8 dB | -11.9 dB | -11.1 dB | -12.2 dB | -10.3 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.07 | 3.85 | 2.93 | 2.59 |
-| abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 | 0.992 | 0.992 |
+| S21, least in band | at least 8 dB | 13.0 dB | 11.1 dB | 12.2 dB | 12.7 dB |
+| NF at 2.45 GHz, from .noise | at most 5.0 dB | 2.14 dB | 3.14 dB | 1.85 dB | 1.33 dB |
+| S11 at the board side of Lg, greatest in band | at most -8 dB | -11.5 dB | -11.4 dB | -12.1 dB | -9.6 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.22 | 4.02 | 3.06 | 2.71 |
+| abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 | 0.992 | 0.991 |
 | Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB | -33.6 dB | -35.8 dB |
-| Tone gain after a supply ramp | at least 8 dB | 12.7 dB | 11.1 dB | 12.3 dB | 12.9 dB |
-| Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.84 mA | 3.84 mA | 3.79 mA |
-| IIP3, two tones at 2.44 and 2.46 GHz | at least -12 dBm | +4.6 dBm | | | |
+| Tone gain after a supply ramp | at least 8 dB | 13.1 dB | 11.4 dB | 12.5 dB | 13.3 dB |
+| Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.85 mA | 3.84 mA | 3.79 mA |
+| IIP3, two tones at 2.44 and 2.46 GHz | at least -12 dBm | +4.4 dBm | | | |
 | Supply power, iref included | at most 14.4 mW | 10.4 mW | | | |
 
 The same rows at the crossings that the locked corners leave out, where the transistors and the passives sit at opposite ends:
 
 | Figure | ff_cold_passive_high | ss_hot_passive_low | ff_hot_passive_low |
 |---|---|---|---|
-| S21, least in band | 12.7 dB | 11.2 dB | 11.6 dB |
-| NF at 2.45 GHz | 1.68 dB | 3.07 dB | 2.50 dB |
-| S11, greatest in band | -14.0 dB | -10.0 dB | -10.9 dB |
-| Rollett K | 2.77 | 3.38 | 3.30 |
+| S21, least in band | 13.0 dB | 11.6 dB | 12.0 dB |
+| NF at 2.45 GHz | 1.49 dB | 2.82 dB | 2.28 dB |
+| S11, greatest in band | -13.2 dB | -9.8 dB | -10.3 dB |
+| Rollett K | 2.88 | 3.56 | 3.48 |
 | Supply to output | -33.6 dB | -35.7 dB | -35.8 dB |
-| Core current | 3.94 mA | 3.72 mA | 3.77 mA |
+| Core current | 3.95 mA | 3.72 mA | 3.77 mA |
 
 ff_cold_passive_high is ff, 1.89 V, -40 C with resistors and capacitors high, ss_hot_passive_low is ss, 1.71 V, 85 C with both low, and ff_hot_passive_low is ff, 1.71 V, 85 C with both low. Six more crossings of each block's shortest bench are in `doc/crossings.md`.
 
@@ -78,11 +78,22 @@ K has its least value near 420 MHz, where the supply bond wire resonates with th
 
 ### Core current over mismatch
 
-Over 20 mismatch seeds at tt the core current spreads 3.59 to 3.95 mA, and over 20 seeds at the two crossings that stretch the mirror most it spreads 3.53 to 4.10 mA, against 3.61 to 3.99 mA. Both rows are unmet and listed in `signoff/pending`, after three recorded attempts (`doc/design_notes.md`). The kit scales each finger's threshold mismatch by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did.
+Over 20 mismatch seeds at tt the core current spreads 3.6096 to 3.92 mA, and over 20 seeds at the two crossings that stretch the mirror most it spreads 3.55 to 4.08 mA, against 3.61 to 3.99 mA (CI run of 30ad479, extracted). Both rows are unmet and listed in `signoff/pending`, after three recorded attempts (`doc/design_notes.md`). The kit scales each finger's threshold mismatch by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did.
 
 ## Noise figure and its limits
 
-NF is 2.38 dB at tt from `.noise` on the whole circuit, with the source held at 290 K. Two limits of the kit's nfet_01v8 model bear on it. The model's 1/f noise reaches 2.45 GHz and is counted in that NF. It is about 8 % of the output noise at tt, and the model, which takes its noise from ngspice's `sp` analysis without the 1/f term, gives 2.19 dB at tt. The model has no induced gate noise, so the true NF of silicon can be higher than both, and the noise-optimum source impedance sits where the kit puts it, not where the classical theory would.
+NF is 2.14 dB at tt from `.noise` on the whole circuit, with the source held at 290 K (CI run of 30ad479, extracted). The noise bench also runs `sp` noise on the same circuit and gives these figures at the board side of Lg.
+
+| Figure at 2.45 GHz | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| NF from .noise | 2.14 dB | 3.14 dB | 1.85 dB | 1.33 dB |
+| NF from sp noise | 1.92 dB | 2.56 dB | 2.02 dB | 1.37 dB |
+| NFmin from sp noise | 1.52 dB | 1.88 dB | 1.55 dB | 1.19 dB |
+| NF less NFmin from sp noise | 0.41 dB | 0.68 dB | 0.47 dB | 0.18 dB |
+
+NF less NFmin at tt misses its stretch aim of 0.25 dB. The match is held where S11 stays at most -9 dB with Lg 5 % either way at every corner, and there the least NF still sits off the noise match (Design point).
+
+Two limits of the kit's nfet_01v8 model bear on these figures. The model's 1/f noise reaches 2.45 GHz, which `.noise` counts and `sp` noise leaves out. That share, 0.22 dB at tt as the difference of the two, is an estimate from a 1/f model used outside its calibrated range, and silicon need not show it. The model has no induced gate noise, so the true NF of silicon can be higher than both, and the noise-optimum source impedance sits where the kit puts it, not where the classical theory would.
 
 ![NF over the band from the model](nf_band.png)
 
@@ -115,7 +126,7 @@ Raise test_en to enable the detector and the replica. The replica copies the cor
 5. Run the procedure on the three readings and the temperature:
 
 ```
-python3 -m tester --off 0.309127 --on 0.310686 --imon-ua 38.39 --temp 27
+python3 -m tester --off 0.309127 --on 0.310811 --imon-ua 38.39 --temp 27
 ```
 
 It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8164 dB + 30 dB, where 10.8164 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.2803 - 0.011208 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `design/crossings.toml`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
@@ -140,9 +151,9 @@ So a reading typed in mV, det_out stuck at a rail or a negative voltage is an er
 
 The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit a74421d on 2026-12-24, extracted: the detector, sparam and replica benches at the four locked corners, the three project crossings and the three crossings of `design/crossings.toml`, and the detector and replica benches over 20 seeds at tt drawn with `--seed 2027`, a draw apart from the one that tester_accepts judges in CI. The tone-off bounds (0.168 to 0.446 V) and the gain bound (16.68 dB) come from the same runs. The detector bench reads its step within 0.4 % of a reltol 1e-6 reference at tt and ss_hot (Design notes, Detector step against its reference). Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector.
 
-The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over CI's own 20 seeds at tt, which did not make the windows. The replica bench runs the tester's imon check alone and prints imon_pass (row replica_imon, 20 seeds at tt and every corner). The replica planted at 1:50 (the divider typed as 15 units) reads 75.2 uA at tt on the replica bench and fails both replica_error and replica_imon. A replica at half its ratio reads about 19 uA, outside the window, which derive.py checks for both half and twice the ratio.
+The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over CI's own 20 seeds at tt, which did not make the windows. The replica bench runs the tester's imon check alone and prints imon_pass (row replica_imon, 20 seeds at tt). The replica planted at 1:50 (the divider typed as 15 units) reads 70.4 to 82.6 uA over the 20 seeds at tt on the replica bench (CI run of 30ad479, extracted) and fails both replica_error and replica_imon. A replica at half its ratio reads about 19 uA, outside the window, which derive.py checks for both half and twice the ratio.
 
-Before the temperature correction, the calibrated reading lies within 0.04 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.30 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of abc5876). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --reuse` after `make windows`).
+Before the temperature correction, the calibrated reading lies within 0.03 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.14 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of 30ad479, extracted). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --reuse` after `make windows`).
 
 ![Detector reading against S21](detector_reading.png)
 
