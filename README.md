@@ -137,7 +137,7 @@ These targets record runs too long for CI, outside it:
 | Target | Runs | Where its figures are |
 |---|---|---|
 | `make reference` | the detector bench at reltol 1e-6 at tt and ss_hot, about 16 minutes each | doc/design_notes.md, Detector step against its reference |
-| `make spur` | the supply bench with its aggressor transient at every corner, about 5 minutes a corner | printed by the run, spur_dbm and rail_peak_mv |
+| `make spur` | the supply bench with its aggressor transient at every corner, about 5 minutes a corner | printed by the run as spur_dbm and rail_peak_mv, and in the datasheet, Digital noise on the shared supply |
 | `make crossings` | each block's shortest bench at six crossings | doc/crossings.md |
 | `make model` | the model at every corner with its records | build/model/ and the datasheet |
 

@@ -76,6 +76,22 @@ ff_cold_passive_high is ff, 1.89 V, -40 C with resistors and capacitors high, ss
 
 K has its least value near 420 MHz, where the supply bond wire resonates with the on-die decoupling. The 1 ohm under C2 keeps K above 1 up to 10 GHz, where C2 shorts rfout.
 
+### Digital noise on the shared supply
+
+The supply bench can also drive the shared vdd bond wire with a seeded pattern of 12 buffered lanes at 32 MHz, standing in for the digital baseband, and read the lines at rfout into 50 ohm. No row judges these figures, and CI leaves the transient out because it takes about 5 minutes a corner. They come from `make spur` on 2026-12-25, on the circuit of commit 30ad479, with the four drawn blocks extracted.
+
+| Corner | Strongest line at rfout, 1 MHz to 3 GHz | Strongest line in band | Die supply, peak to peak |
+|---|---|---|---|
+| tt | -69.9 dBm at 416 MHz | -102.1 dBm | 16.0 mV |
+| ss_hot | -70.8 dBm at 416 MHz | -104.9 dBm | 13.8 mV |
+| ss_cold | -70.5 dBm at 416 MHz | -106.0 dBm | 13.3 mV |
+| ff_cold | -70.2 dBm at 416 MHz | -101.4 dBm | 17.4 mV |
+| ff_cold_passive_high | -68.7 dBm at 416 MHz | -101.7 dBm | 16.7 mV |
+| ss_hot_passive_low | -71.7 dBm at 416 MHz | -104.1 dBm | 14.5 mV |
+| ff_hot_passive_low | -71.4 dBm at 416 MHz | -102.9 dBm | 15.5 mV |
+
+The strongest line sits at 416 MHz, a harmonic of the pattern that falls next to the supply bond wire's resonance with the on-die decoupling.
+
 ### Core current over mismatch
 
 Over 20 mismatch seeds at tt the core current spreads 3.6096 to 3.92 mA, and over 20 seeds at the two crossings that stretch the mirror most it spreads 3.55 to 4.08 mA, against 3.61 to 3.99 mA (CI run of 30ad479, extracted). Both rows are unmet and listed in `signoff/pending`, after three recorded attempts (`doc/design_notes.md`). The kit scales each finger's threshold mismatch by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did.
@@ -94,6 +110,8 @@ NF is 2.14 dB at tt from `.noise` on the whole circuit, with the source held at 
 NF less NFmin at tt misses its stretch aim of 0.25 dB. The match is held where S11 stays at most -9 dB with Lg 5 % either way at every corner, and there the least NF still sits off the noise match (Design point).
 
 Two limits of the kit's nfet_01v8 model bear on these figures. The model's 1/f noise reaches 2.45 GHz, which `.noise` counts and `sp` noise leaves out. That share, 0.22 dB at tt as the difference of the two, is an estimate from a 1/f model used outside its calibrated range, and silicon need not show it. The model has no induced gate noise, so the true NF of silicon can be higher than both, and the noise-optimum source impedance sits where the kit puts it, not where the classical theory would.
+
+The plot below comes from `make model` on 2026-12-25, on the circuit of commit 30ad479 with the drawn blocks extracted. Like every figure of the model, it leaves out the 1/f share.
 
 ![NF over the band from the model](nf_band.png)
 
@@ -163,21 +181,21 @@ A single reading at 2.45 GHz cannot see the shape of the band. The threshold gua
 
 ## Model for system simulation
 
-`make model` builds a model of the amplifier at every corner and writes, under `build/model/`, a Touchstone file with noise parameters for each corner (`saddlenoise_CORNER.s2p`, 0.1 to 10 GHz in 10 MHz steps) and a table of the records too long for CI (`records.md`). At each corner the model simulates its blocks with the drawn ones extracted: the pad, clamp and pad wiring as a one-port, the core with its bias, Ls and the down-bonds as a noisy two-port from `sp`, and the tank, tap and detector as a two-port from `sp`. It adds Lg from its equation and takes a third-order coefficient from a two-tone transient of the schematic core, loaded by the schematic tank. CI runs the same model as the command bench model at every corner and holds its S21 at 2.45 GHz within 1 dB of the whole circuit extracted (row model_agreement) and at 8 dB or more (row model_s21).
+`make model` builds a model of the amplifier at every corner and writes, under `build/model/`, a Touchstone file with noise parameters for each corner (`saddlenoise_CORNER.s2p`, 0.1 to 10 GHz in 10 MHz steps) and a table of the records too long for CI (`records.md`). At each corner the model simulates its blocks with the drawn ones extracted: the pad, clamp and pad wiring as a one-port, the core with its bias, Ls and the down-bonds as a noisy two-port from `sp`, and the tank, tap and detector as a two-port from `sp`. It adds Lg from its equation and takes a third-order coefficient from a two-tone transient of the schematic core, loaded by the schematic tank. CI runs the same model as the command bench model at every corner. It holds the model's S21 at 2.45 GHz within 1 dB of the whole circuit extracted (row model_agreement) and at 8 dB or more (row model_s21), its greatest S11 in band and its NF at 2.45 GHz within 0.5 dB of the whole circuit (rows model_s11_agreement and model_nf_agreement), and its S21 within 1 dB again at tt with Lg 5 % either way (row model_agreement_lg).
 
-In `make model` on 2026-12-24, on commit ef22f8e's circuit:
+In `make model` on 2026-12-25, on the circuit of commit 30ad479, with the drawn blocks extracted:
 
 | Corner | Model S21 at 2.45 GHz | Whole circuit | Model NF | Model S11, greatest in band | Model IIP3 at 2.45 GHz | IM3 slope | Input P1dB |
 |---|---|---|---|---|---|---|---|
-| tt | 12.73 dB | 12.74 dB | 2.19 dB | -11.5 dB | +6.2 dBm | 3.11 | -3.4 dBm |
-| ss_hot | 11.14 dB | 11.17 dB | 3.36 dB | -10.5 dB | +5.1 dBm | 3.21 | -4.5 dBm |
-| ss_cold | 12.35 dB | 12.32 dB | 1.87 dB | -12.2 dB | +4.7 dBm | 3.16 | -4.9 dBm |
-| ff_cold | 12.88 dB | 12.90 dB | 1.23 dB | -10.1 dB | +7.9 dBm | 2.93 | -1.7 dBm |
-| ff_cold_passive_high | 13.02 dB | 12.98 dB | 1.40 dB | -13.7 dB | +5.7 dBm | 3.04 | -3.9 dBm |
-| ss_hot_passive_low | 11.60 dB | 11.69 dB | 2.98 dB | -9.4 dB | +4.5 dBm | 3.06 | -5.1 dBm |
-| ff_hot_passive_low | 12.04 dB | 12.13 dB | 2.39 dB | -10.2 dB | +5.6 dBm | 2.90 | -4.0 dBm |
+| tt | 13.10 dB | 13.09 dB | 1.98 dB | -11.5 dB | +5.8 dBm | 3.10 | -3.8 dBm |
+| ss_hot | 11.53 dB | 11.51 dB | 2.99 dB | -11.4 dB | +4.5 dBm | 3.18 | -5.1 dBm |
+| ss_cold | 12.63 dB | 12.62 dB | 1.69 dB | -12.1 dB | +4.2 dBm | 3.12 | -5.4 dBm |
+| ff_cold | 13.27 dB | 13.26 dB | 1.13 dB | -9.6 dB | +7.4 dBm | 2.90 | -2.2 dBm |
+| ff_cold_passive_high | 13.31 dB | 13.28 dB | 1.26 dB | -13.1 dB | +5.4 dBm | 3.06 | -4.2 dBm |
+| ss_hot_passive_low | 12.09 dB | 12.09 dB | 2.69 dB | -9.8 dB | +4.1 dBm | 3.10 | -5.5 dBm |
+| ff_hot_passive_low | 12.53 dB | 12.52 dB | 2.14 dB | -10.3 dB | +5.2 dBm | 2.91 | -4.5 dBm |
 
-`build/model/records.md` gives IIP3 and P1dB with tone pairs centred at 2.41, 2.45 and 2.47 GHz. The model's NF leaves out the kit's 1/f noise. Its IIP3 comes from the schematic core driven at rfin, which leaves out the pad, so it reads 1.6 dB above the whole circuit's two-tone bench at tt (+6.2 against +4.6 dBm). Its P1dB is the cubic term's, 9.6 dB under IIP3, and holds only where that term compresses, as it does at every corner here.
+`build/model/records.md` gives IIP3 and P1dB with tone pairs centred at 2.41, 2.45 and 2.47 GHz. The model's NF leaves out the kit's 1/f noise. Its IIP3 comes from the schematic core driven at rfin, which leaves out the pad, so it reads 1.4 dB above the whole circuit's two-tone bench at tt (+5.8 dBm against +4.4 dBm in the CI run of 30ad479). Its P1dB is the cubic term's, 9.6 dB under IIP3, and holds only where that term compresses, as it does at every corner here.
 
 ## ESD protection
 
