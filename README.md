@@ -85,7 +85,7 @@ The CPU-minutes sit about 5 % over the aim of about 150, so `ci_time` stands in 
 
 You need a machine with ngspice 45, Magic 8.3, the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11, GNU make, and the project's sign-off tool `signoff`, which runs KLayout and Netgen for DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the typical benches and print their figures:
+Run the typical benches and print their figures. On a fresh clone with an empty home this builds the layout first and takes about 14 minutes on 8 cores (run of 2026-12-25 on commit d392f94):
 
 ```
 make install typical
