@@ -69,17 +69,17 @@ The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it 
 
 ### CI run time
 
-The same CI run took these times on a machine with 8 cores, with patience 1 and one ngspice thread a run. They are records of one run, not timed tests.
+Two CI runs on clean clones took these times on a machine with 8 cores, with patience 1 and one ngspice thread a run. The run of cce4d9f, which changed only documents and the pictures target after 30ad479, gave the same figures. These are records of runs, not timed tests.
 
-| Measure | Value |
-|---|---|
-| Wall time of `.ci/run`, installs included | 22 min 26 s |
-| CPU time of `.ci/run`, user and system, from /usr/bin/time | 160 CPU-minutes |
-| Sum over its simulations, from each run folder's first and last file times | 158 CPU-minutes |
-| The detector bench's 27 runs, the greatest share | 92 CPU-minutes |
-| One extracted detector run at tt | 3.2 minutes |
+| Measure | Run of 30ad479 | Run of cce4d9f |
+|---|---|---|
+| Wall time of `.ci/run`, installs included | 22 min 26 s | 25 min 31 s |
+| CPU time of `.ci/run`, user and system, from /usr/bin/time | 160 CPU-minutes | 174 CPU-minutes |
+| Sum over its simulations, from each run folder's first and last file times | 158 CPU-minutes | 170 CPU-minutes |
+| The detector bench's 27 runs, the greatest share | 92 CPU-minutes | 95 CPU-minutes |
+| One extracted detector run at tt | 3.2 minutes | 3.3 minutes |
 
-The CPU-minutes sit about 5 % over the aim of about 150, so `ci_time` stands in `signoff/pending`. On a machine with 2 cores the run would take about 80 minutes by this arithmetic, inside the 120 minutes in which a CI run must finish.
+The CPU-minutes sit 7 to 16 % over the aim of about 150, so `ci_time` stands in `signoff/pending`. On a machine with 2 cores the run would take about 90 minutes by this arithmetic, inside the 120 minutes in which a CI run must finish.
 
 ## Use
 
