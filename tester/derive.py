@@ -181,20 +181,19 @@ def read_replica_run(name, folder):
     """Read one replica run's current into imon."""
     # Require post.log, which signoff writes only after a deck that ran without a fault
     path = require_file(folder / "post.log")
+    text = path.read_text(encoding="utf-8", errors="replace")
     # Accept only the tester's refusal of stale windows among the post's errors
-    for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
+    for line in text.splitlines():
         if line.startswith("Error:") and not line.startswith(f"Error: {detector.REFUSAL}"):
             raise DeriveError(f"{path} reports {line!r}, not the tester's refusal of stale windows")
-    # Recompute imon from the record, and compare it with a printed figure where the post printed one
+    # Recompute imon from the record, which refuses one that is not positive, and compare it with a printed figure where the post printed one
     try:
         replica, _ = measure_replica.readings(folder)
     except MeasureError as error:
         raise DeriveError(f"{folder}: {error}") from None
-    printed = re.findall(r"^replica_ua = (\S+)\s*$", path.read_text(encoding="utf-8", errors="replace"), re.MULTILINE)
+    printed = re.findall(r"^replica_ua = (\S+)\s*$", text, re.MULTILINE)
     if printed and abs(number(printed[-1], f"replica_ua in {path}") - replica) > PRINTED_TOLERANCE_UA:
         raise DeriveError(f"{folder} printed replica_ua {printed[-1]} uA where replica.dat gives {replica:.6g} uA")
-    if not replica > 0:
-        raise DeriveError(f"{folder} prints replica_ua {replica} uA, not positive")
     return ReplicaRun(name, folder, run_temperature(folder), replica)
 
 
