@@ -69,17 +69,17 @@ The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it 
 
 ### CI run time
 
-Two CI runs on clean clones took these times on a machine with 8 cores, with patience 1 and one ngspice thread a run. The run of cce4d9f, which changed only documents and the pictures target after 30ad479, gave the same figures. These are records of runs, not timed tests.
+Three CI runs on clean clones took these times on a machine with 8 cores, with patience 1 and one ngspice thread a run. The runs of cce4d9f and 16cc8ef, which changed only documents, the pictures target and the window generator's reading of a replica run after 30ad479, gave the same figures. These are records of runs, not timed tests.
 
-| Measure | Run of 30ad479 | Run of cce4d9f |
-|---|---|---|
-| Wall time of `.ci/run`, installs included | 22 min 26 s | 25 min 31 s |
-| CPU time of `.ci/run`, user and system, from /usr/bin/time | 160 CPU-minutes | 174 CPU-minutes |
-| Sum over its simulations, from each run folder's first and last file times | 158 CPU-minutes | 170 CPU-minutes |
-| The detector bench's 27 runs, the greatest share | 92 CPU-minutes | 95 CPU-minutes |
-| One extracted detector run at tt | 3.2 minutes | 3.3 minutes |
+| Measure | Run of 30ad479 | Run of cce4d9f | Run of 16cc8ef |
+|---|---|---|---|
+| Wall time of `.ci/run`, installs included | 22 min 26 s | 25 min 31 s | 28 min 18 s |
+| CPU time of `.ci/run`, user and system, from /usr/bin/time | 160 CPU-minutes | 174 CPU-minutes | 195 CPU-minutes |
+| Sum over its simulations, from each run folder's first and last file times | 158 CPU-minutes | 170 CPU-minutes | 191 CPU-minutes |
+| The detector bench's 27 runs, the greatest share | 92 CPU-minutes | 95 CPU-minutes | 108 CPU-minutes |
+| One extracted detector run at tt | 3.2 minutes | 3.3 minutes | 3.8 minutes |
 
-The CPU-minutes sit 7 to 16 % over the aim of about 150, so `ci_time` stands in `signoff/pending`. On a machine with 2 cores the run would take about 90 minutes by this arithmetic, inside the 120 minutes in which a CI run must finish.
+The same work took up to 22 % more time from one run to the next on this machine. The CPU-minutes sit 7 to 30 % over the aim of about 150, so `ci_time` stands in `signoff/pending`. On a machine with 2 cores the slowest run would take about 100 minutes by this arithmetic, inside the 120 minutes in which a CI run must finish but with little margin.
 
 ## Use
 

@@ -184,7 +184,7 @@ Three more changes cut the CPU time.
 - The transients (detector, replica, function, twotone, supply) solve with KLU, which ran the same 40 ns detector run in 40 s in place of 49 s on one thread. The `sp` and noise benches keep Sparse, because ngspice's noise analysis refuses KLU.
 - The supply bench's aggressor transient took about 5 minutes a corner and no row judges its spur, so CI runs the bench's AC transfer alone, and `make spur` runs both at every corner.
 
-The CI run of 30ad479 on a clean clone, with all of these changes, took 22 min 26 s on 8 cores and 160 CPU-minutes by /usr/bin/time. Its simulations took 158 CPU-minutes, summed from each run folder's first and last file times, of which the detector bench's 27 runs took 92, the function bench's 7 runs 27, the model and its fault 12, the two replica faults 10, and the replica and sparam benches 4.5 each. The run of cce4d9f, on the same circuit, took 25 min 31 s and 174 CPU-minutes, 170 of them in its simulations and 95 in the detector bench, so the same work varies by about 8 % from run to run on this machine. That is 7 to 16 % over the aim of about 150 CPU-minutes, so `ci_time` stands in the pending list. What is left to cut is the detector's tone-on time, which the gate network's settling bounds, and the function bench's settling before its tone.
+The CI run of 30ad479 on a clean clone, with all of these changes, took 22 min 26 s on 8 cores and 160 CPU-minutes by /usr/bin/time. Its simulations took 158 CPU-minutes, summed from each run folder's first and last file times, of which the detector bench's 27 runs took 92, the function bench's 7 runs 27, the model and its fault 12, the two replica faults 10, and the replica and sparam benches 4.5 each. The run of cce4d9f, on the same circuit, took 25 min 31 s and 174 CPU-minutes, 170 of them in its simulations and 95 in the detector bench, and the run of 16cc8ef took 28 min 18 s and 195 CPU-minutes, 191 in its simulations and 108 in the detector bench, so the same work varies by up to 22 % from run to run on this machine. That is 7 to 30 % over the aim of about 150 CPU-minutes, so `ci_time` stands in the pending list. What is left to cut is the detector's tone-on time, which the gate network's settling bounds, and the function bench's settling before its tone.
 
 ## Detector step against its reference
 
