@@ -2,7 +2,7 @@ lna_core transconductance at 2.45 GHz
 .include $ROOT/cells/lna_core.spice
 
 * core alone, its gate resistor and source inductor from the bench
-Xdut pad bias gate source cascode drain vss lna_core
+Xdut pad bias gate source cascode drain vdd vss lna_core
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
@@ -40,10 +40,17 @@ let core_ma = lsource#branch * 1000
 let drain_v = v(drain)
 let gate_dc_v = v(gate)
 print core_ma drain_v gate_dc_v
+* show the gate diodes' reverse bias
+let reverse_vss_v = v(gate) - v(vss)
+let reverse_vdd_v = v(vdd) - v(gate)
+print reverse_vss_v reverse_vdd_v
 echo "core: ac at 2.45 GHz"
 ac lin 1 2.45e9 2.45e9
 let gm_ms = abs(i(vmeter) / v(gate)) * 1000
 let gate_v = abs(v(gate))
 print gm_ms gate_v
+* scale the gate swing to a -30 dBm tone, 20 mV peak from 50 ohm open circuit
+let tone_peak_v = 0.02 * gate_v
+print tone_peak_v
 .endc
 .end

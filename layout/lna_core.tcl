@@ -7,6 +7,8 @@ set fingers 200           ;# each of M1 and M2
 set rows 4                ;# rows of M1 and of M2
 set cex_side 10.93        ;# um, Cex
 set cdc_side 27           ;# um, each of the two Cdc units
+set diode_vss_finger 2    ;# um, two of them for the nfet gate diode
+set diode_vdd_finger 3.5  ;# um, two of them for the pfet gate diode
 
 # Strap widths in um
 set gate_strap 0.23          ;# m1, as narrow as the poly contacts, facing middle and drain
@@ -23,6 +25,7 @@ set row_half_height 0.765 ;# to the poly contact edge
 set pad_edge 0.485        ;# row center to the gate contacts' m1
 set dummy_half_width 0.365
 set diffusion_space 0.28
+set diode_ring_half 1.05  ;# guard ring centre line to device centre at nf = 2
 
 set row_fingers [expr {$fingers / $rows}]
 if {$row_fingers * $rows != $fingers || $row_fingers % 2 != 0} {
@@ -284,6 +287,57 @@ foreach center [list [expr {-2.26 - $cdc_side / 2.0}] [expr {0.8 + $cdc_side / 2
 }
 rect m4 [expr {-$cdc_half_width + 0.4}] $bias_low [expr {$cdc_half_width - 2.0}] $bias_high
 
+# Place the gate diodes above Cex
+# Both sit in the block's empty corner above Cex, so that the block keeps its outline.
+set diode_bottom 19.6
+set diode_vss_x -20.5
+set diode_vdd_x -24.5
+# Return the centre and guard ring half sizes of one diode
+proc diode {device name finger x y side} {
+    place $x $y
+    magic::gencell sky130::$device $name w $finger l 0.15 nf 2 guard 1 \
+        viasrc 100 viadrn 0 viagate 0 via$side 100
+    set values [box values]
+    set centre_x [expr {([lindex $values 0] + [lindex $values 2]) / 400.0}]
+    set centre_y [expr {([lindex $values 1] + [lindex $values 3]) / 400.0}]
+    set guard [cellname list property [instance list celldef $name] FIXED_BBOX]
+    return [list $centre_x $centre_y [expr {[lindex $guard 2] / 200.0}] [expr {[lindex $guard 3] / 200.0}]]
+}
+set diode_vss [diode sky130_fd_pr__nfet_01v8 diode_vss $diode_vss_finger \
+    [expr {$diode_vss_x - $diode_ring_half}] $diode_bottom gr]
+set diode_vdd [diode sky130_fd_pr__pfet_01v8 diode_vdd $diode_vdd_finger \
+    [expr {$diode_vdd_x - $diode_ring_half}] $diode_bottom gl]
+
+# Tie each diode's gates and end diffusions to its guard ring in li
+# The generator names the inner diffusion the source, and it takes the gate net here.
+set diode_bar_low 18.2
+set diode_bar_high 19.0
+foreach centre [list $diode_vss $diode_vdd] finger [list $diode_vss_finger $diode_vdd_finger] {
+    lassign $centre centre_x centre_y guard_x guard_y
+    set half [expr {$finger / 2.0}]
+    rect li [expr {$centre_x + 0.075}] [expr {$centre_y + $half + 0.3}] [expr {$centre_x + 0.405}] [expr {$centre_y + $guard_y}]
+    rect li [expr {$centre_x - 0.405}] [expr {$centre_y - $half - 0.3}] [expr {$centre_x - 0.075}] [expr {$centre_y - $guard_y}]
+    rect li [expr {$centre_x + 0.395}] [expr {$centre_y - $half}] [expr {$centre_x + $guard_x}] [expr {$centre_y + $half}]
+    rect li [expr {$centre_x - 0.395}] [expr {$centre_y - $half}] [expr {$centre_x - $guard_x}] [expr {$centre_y + $half}]
+    # Drop the inner diffusion to the gate bar in m2
+    rect via1 [expr {$centre_x - 0.16}] [expr {$centre_y - $half}] [expr {$centre_x + 0.16}] $centre_y
+    rect m2 [expr {$centre_x - 0.16}] $diode_bar_low [expr {$centre_x + 0.16}] $centre_y
+}
+
+# Join the diodes to Cex's top plate
+# The via stack sits clear of Cex's bottom plate, and m4 drops from it onto the upper plate bar.
+set stack_left [expr {([lindex $diode_vss 0] + [lindex $diode_vdd 0]) / 2.0 - 0.5}]
+set stack_right [expr {$stack_left + 1.0}]
+rect m2 [expr {[lindex $diode_vdd 0] - 0.16}] $diode_bar_low [expr {[lindex $diode_vss 0] + 0.16}] $diode_bar_high
+rect via2 $stack_left $diode_bar_low $stack_right $diode_bar_high
+rect via3 $stack_left $diode_bar_low $stack_right $diode_bar_high
+rect m4 $stack_left [expr {$plate_high - 0.5}] $stack_right $diode_bar_high
+
+# Tie the nfet diode's ring to the substrate ring in m1
+lassign $diode_vss centre_x centre_y guard_x guard_y
+rect m1 [expr {$centre_x + $guard_x - 0.115}] [expr {$centre_y - 0.2}] [expr {-$ring_x + 0.35}] [expr {$centre_y + 0.2}]
+rect mcon [expr {-$ring_x - 0.085}] [expr {$centre_y - 0.17}] [expr {-$ring_x + 0.085}] [expr {$centre_y + 0.17}]
+
 # Label the ports in order
 port_label pad m3 -0.8 [expr {$cdc_bottom + 1}] 0.8 [expr {$cdc_bottom + 2}]
 port_label bias m4 [expr {-$cdc_half_width + 0.4}] $bias_low [expr {-$cdc_half_width + 1.4}] $bias_high
@@ -291,6 +345,8 @@ port_label gate m4 $plate_left $plate_low [expr {$plate_left + 1}] [expr {$plate
 port_label source m3 $source_bus_left [expr {$cex_center_y - 0.5}] $source_bus_right [expr {$cex_center_y + 0.5}]
 port_label cascode m1 [expr {-$gate_bus_right}] [expr {$cascode_top - 1}] [expr {-$gate_bus_left}] $cascode_top
 port_label drain m3 $drain_bus_left [lindex $drain_straps end 0] $drain_bus_right [lindex $drain_straps end 1]
+lassign $diode_vdd centre_x centre_y guard_x guard_y
+port_label vdd m1 [expr {$centre_x - $guard_x - 0.115}] [expr {$centre_y - 1}] [expr {$centre_x - $guard_x + 0.115}] [expr {$centre_y + 1}]
 port_label vss m1 [expr {-$ring_x + 0.3}] [expr {$ring_bottom - 0.2}] [expr {-$ring_x + 1.3}] [expr {$ring_bottom + 0.2}]
 
 # Write the GDS
