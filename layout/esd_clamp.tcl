@@ -7,6 +7,17 @@ set finger_width 5
 set pitch 0.48
 set pad_size 60
 
+# set the shield's sizes
+# Poly is the lowest layer under the pad, so its strips add the least capacitance to it.
+# wide strips, fewest edges to fringe
+set strip_width 4
+# poly's least spacing, least field to substrate
+set slot_width 0.21
+# holds each strip's contacts
+set spine_width 1.2
+# no poly under riser met2
+set riser_clearance 1
+
 # Round microns to the 5 nm grid.
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -82,6 +93,61 @@ proc riser {centre} {
     return $bottom
 }
 
+# Draw one poly strip, with its contacts up to the met1 spine when it starts there.
+proc strip {x1 y1 x2 y2 spine} {
+    rect poly $x1 $y1 $x2 $y2
+    if {$spine} {
+        rect li $x1 [expr {$y1 + 0.08}] [expr {$x1 + 1.1}] [expr {$y2 - 0.08}]
+        rect pc [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x1 + 1.02}] [expr {$y2 - 0.08}]
+        rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x1 + 0.9}] [expr {$y2 - 0.2}]
+    }
+}
+
+# Draw the shield under the pad as a comb of strips from a met1 spine at its left edge.
+# The strips run along x, because the pad's current runs along y from the bond to the risers
+# and the slots then cut the image current under it.
+# Strips near the risers break around them, and each piece right of a riser
+# hangs from the lowest whole strip by one poly link, so that no loop closes.
+proc shield {left bottom size risers} {
+    global strip_width slot_width spine_width riser_clearance
+    set right [expr {$left + $size}]
+    set top [expr {$bottom + $size}]
+    set pitch [expr {$strip_width + $slot_width}]
+
+    # find the band beside the risers
+    set band 0
+    foreach riser $risers {
+        lassign $riser x1 x2 y2
+        set band [expr {max($band, $y2 + $riser_clearance)}]
+    }
+
+    # lay strips from the top down
+    set whole_bottom $top
+    set pieces {}
+    for {set y2 $top} {$y2 - $bottom > 0.5} {set y2 [expr {$y2 - $pitch}]} {
+        set y1 [expr {max($y2 - $strip_width, $bottom)}]
+        if {$y1 >= $band} {
+            strip $left $y1 $right $y2 1
+            set whole_bottom $y1
+            continue
+        }
+        set x1 $left
+        foreach riser $risers {
+            lassign $riser riser_left riser_right
+            strip $x1 $y1 [expr {$riser_left - $riser_clearance}] $y2 [expr {$x1 == $left}]
+            set x1 [expr {$riser_right + $riser_clearance}]
+            lappend pieces [list $x1 $y1]
+        }
+        strip $x1 $y1 $right $y2 0
+    }
+
+    # hang pieces from the lowest whole strip
+    foreach piece $pieces {
+        lassign $piece x1 y1
+        rect poly $x1 $y1 [expr {$x1 + 1}] [expr {$whole_bottom + 0.5}]
+    }
+}
+
 load esd_clamp -force
 
 # place nfet and pfet
@@ -93,7 +159,7 @@ set up [place sky130_fd_pr__pfet_01v8 up [expr {$nfet_right + 2.5}] 0]
 strap $down
 strap $up
 set stack [riser $down]
-riser $up
+set stack_up [riser $up]
 
 # draw pad and opening
 # Keep the pad clear of the devices, because lower metal under it adds capacitance.
@@ -103,6 +169,26 @@ set pad_bottom [expr {$stack - 0.5}]
 rect metal5 $pad_left $pad_bottom [expr {$pad_left + $pad_size}] [expr {$pad_bottom + $pad_size}]
 rect glass [expr {$pad_left + 2}] [expr {$pad_bottom + 2}] \
     [expr {$pad_left + $pad_size - 2}] [expr {$pad_bottom + $pad_size - 2}]
+
+# draw shield under pad
+set risers {}
+foreach device [list $down $up] bottom [list $stack $stack_up] {
+    set cx [lindex $device 0]
+    lappend risers [list [expr {$cx - 1.5}] [expr {$cx + 1.5}] [expr {$bottom + 3}]]
+}
+shield $pad_left $pad_bottom $pad_size $risers
+
+# tie spine to vss rail
+# Run the spine down beside the nfet and join its met2 rail bar by via1, because the ring's
+# sides are only li, whose few hundred ohms would carry the whole shield current.
+# The spine meets vss there alone, so that no loop closes through the ring.
+lassign $down cx cy gx gy
+set rail_bottom [expr {$cy - $gy - 0.2}]
+set rail_top [expr {$cy - 1.3}]
+rect metal1 $pad_left $rail_bottom [expr {$pad_left + $spine_width}] [expr {$pad_bottom + $pad_size}]
+rect via1 [expr {$pad_left + 0.3}] [expr {$rail_bottom + 0.3}] \
+    [expr {$pad_left + $spine_width - 0.3}] [expr {$rail_top - 0.3}]
+rect metal2 $pad_left $rail_bottom [expr {$cx - $gx + 1.5}] $rail_top
 
 # label pad port
 set middle [expr {$pad_bottom + $pad_size / 2.0}]
