@@ -3,25 +3,31 @@ rail_clamp leakage from a slow supply ramp
 * clamp alone, vss at ground
 Xdut vdd 0 rail_clamp
 
-* ramp the supply over 10 us
-* That is about 18 trigger time constants, so the trigger follows vdd and the clamp stays off.
-Vsupply vdd 0 pwl(0 0 10u {vdd})
+* ramp the supply over 7 us, as the whole circuit's function bench does
+* That is ten of the slowest corner's 0.66 us trigger time constants, so the trigger follows
+* vdd and the clamp stays off.
+Vsupply vdd 0 pwl(0 0 7u {vdd})
 
 .control
 set num_threads=1
-echo "rail_clamp_leakage: ramp to the supply over 10 us"
+echo "rail_clamp_leakage: ramp to the supply over 7 us"
 save v(vdd) v(xdut.trigger) v(xdut.clamp_gate) i(Vsupply)
 tran 10n 25u 0 50n
 
 * read the trigger's time constant from its lag behind the ramp
 * On a steady ramp the trigger lags vdd by the time constant times the slope.
-meas tran ramp_v find v(vdd) at=9.9u
-meas tran ramp_trigger_v find v(xdut.trigger) at=9.9u
-let trigger_tau_us = (ramp_v - ramp_trigger_v) / (ramp_v / 9.9)
+meas tran ramp_v find v(vdd) at=6.9u
+meas tran ramp_trigger_v find v(xdut.trigger) at=6.9u
+let trigger_tau_us = (ramp_v - ramp_trigger_v) / (ramp_v / 6.9)
 echo "trigger_tau_us = $&trigger_tau_us"
 
+* take the clamp's gate during the ramp, which must stay off
+meas tran ramp_gate_v max v(xdut.clamp_gate) from=0 to=7u
+let ramp_gate_mv = ramp_gate_v * 1000
+echo "ramp_gate_mv = $&ramp_gate_mv"
+
 * average the supply current after settling
-* The window opens 10 us after the ramp, when the trigger's charging current has died away.
+* The window opens 13 us after the ramp, when the trigger's charging current has died away.
 meas tran supply_charge integ i(Vsupply) from=20u to=25u
 let leakage_ua = -supply_charge / 5e-6 * 1e6
 meas tran gate_v find v(xdut.clamp_gate) at=25u

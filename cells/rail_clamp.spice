@@ -32,8 +32,10 @@ Xup1 clamp_gate trigger vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=4
 Xup2 clamp_gate trigger vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=4
 + ad=11.6 as=14.5 pd=81.16 ps=101.45
 
-* inverter pull-down, 2 fingers of 10 um, holds the clamp's gate at vss when powered
-Xdown clamp_gate trigger vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2
+* inverter pull-down, 2 fingers of 10 um at L 0.18, holds the clamp's gate at vss when powered
+* At L 0.15 the kit's bin for fingers over 7 um gives this fully-on device negative noise at
+* ff and -40 C, which made the whole circuit's NFmin from sp noise undefined there.
+Xdown clamp_gate trigger vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=20 nf=2
 + ad=3.3 as=6.2 pd=20.66 ps=41.24
 
 * clamp, 2400 um in 150 fingers of 16 um, three rows of 50

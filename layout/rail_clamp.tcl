@@ -12,7 +12,7 @@ set pitch 0.48
 set row_pitch 18.1
 set clamp_x 19.455
 set clamp_y 10.0
-# inverter pull-up of 8 fingers of 20 um at L 0.25, pull-down of 2 of 10 um
+# inverter pull-up of 8 fingers of 20 um at L 0.25, pull-down of 2 of 10 um at L 0.18
 set up_x 43.5
 set up_y 44.0
 set up_fingers 8
@@ -22,6 +22,7 @@ set down_x 49.5
 set down_y 40.0
 set down_fingers 2
 set down_width 10
+set down_pitch 0.51
 # 14 resistor strips of 18 um at 0.83 um pitch, and the MIM's corner
 set strips 14
 set strip_pitch 0.83
@@ -206,18 +207,18 @@ rect metal1 $up_column [expr {$up_y - $up_half - 0.435}] [expr {$up_column + 0.4
 
 # place and strap the pull-down, its drain on the middle strip
 set down_half [expr {$down_width / 2.0}]
-set down_ring [expr {$down_fingers * $pitch / 2.0 + 0.655}]
-set down_left [expr {$down_x - $down_fingers * $pitch / 2.0}]
+set down_ring [expr {$down_fingers * $down_pitch / 2.0 + 0.655}]
+set down_left [expr {$down_x - $down_fingers * $down_pitch / 2.0}]
 place sky130_fd_pr__nfet_01v8 down $down_x $down_y \
-    [list w $down_width l 0.15 nf $down_fingers]
-strap_row $down_x $down_y $down_fingers $pitch $down_width
+    [list w $down_width l 0.18 nf $down_fingers]
+strap_row $down_x $down_y $down_fingers $down_pitch $down_width
 set down_ring_left [expr {$down_x - $down_ring}]
 rect metal2 [expr {$down_x - 0.2}] [expr {$down_y + 0.3}] [expr {$down_x + 0.2}] [expr {$down_y + $down_half - 0.2}]
 rect metal2 [expr {$down_ring_left - 0.3}] [expr {$down_y - $down_half + 0.2}] [expr {$down_x + $down_ring}] [expr {$down_y - 0.3}]
 ring_tie $down_ring_left [expr {$down_ring_left + 0.17}] [expr {$down_y - $down_half + 0.4}] [expr {$down_y - 0.5}]
 # join its gate bars with a column at its right
 set down_column [expr {$down_x + $down_ring + 0.4}]
-gate_bars $down_y $down_width 0.16 [expr {$down_left + 0.5 * $pitch - 0.145}] [expr {$down_column + 0.4}]
+gate_bars $down_y $down_width 0.175 [expr {$down_left + 0.5 * $down_pitch - 0.145}] [expr {$down_column + 0.4}]
 rect metal1 $down_column [expr {$cap_y + 31.9}] [expr {$down_column + 0.4}] [expr {$ladder_y + 22.13}]
 
 # join the two drains on met2 as clamp_gate, and raise it to the gate bus
