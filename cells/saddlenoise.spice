@@ -4,13 +4,17 @@
 * pad and dual clamp
 Xclamp rfin vdd vss esd_clamp
 
-* estimate the pad's substrate loss
-* The drawn pad's 36 fF reaches vss in extraction with no loss, so 50 ohm of substrate under
-* it is put back here as its parallel equivalent at 2.45 GHz.
-Rpadloss rfin vss 66k
+* estimate the pad's loss behind its shield
+* Extraction holds capacitance only, so the loss is put back as its parallel equivalent at
+* 2.45 GHz. The poly shield's own strips take 25.5 fF through up to 1.5 kohm (293 kohm), and the
+* 10.7 fF that still reaches the substrate past the shield's edge sees 50 ohm (737 kohm).
+Rpadloss rfin vss 210k
+
+* rail clamp beside the pad, the discharge path from vdd to vss
+Xrailclamp vdd vss rail_clamp
 
 * core with its DC block
-Xcore rfin bias gate source cascode drain vss lna_core
+Xcore rfin bias gate source cascode drain vdd vss lna_core
 
 * estimate the gate resistance, 200 fingers of 0.75 um contacted at one end, plus wiring
 Rgate bias gate 0.9

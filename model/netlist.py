@@ -12,10 +12,10 @@ PACKAGE = ROOT / "benches" / "package.spice"
 # An instance added to the top cell and left out here stops the model, so that nothing is dropped.
 PARTITIONS = {
     "input_network": (["Xclamp", "Rpadloss", "Cwire_pad"], ["rfin", "vdd", "vss"]),
-    "amplifier": (["Xcore", "Rgate", "Xls"], ["rfin", "bias", "cascode", "drain", "vss"]),
+    "amplifier": (["Xcore", "Rgate", "Xls"], ["rfin", "bias", "cascode", "drain", "vdd", "vss"]),
     "bias_network": (["Xbias", "Xreplica"], ["iref", "bias", "cascode", "imon", "test_en", "enable_bar", "vdd", "vss"]),
     "output_network": (["Xtank", "Xdetector", "Cwire_drain", "Cwire_out"], ["drain", "rfout", "det_out", "iref", "test_en", "enable_bar", "vdd", "vss"]),
-    "supply_decoupling": (["Xcsupply*", "Rdamp"], ["vdd", "vss"]),
+    "supply_decoupling": (["Xcsupply*", "Rdamp", "Xrailclamp"], ["vdd", "vss"]),
 }
 NUMBER = r"[0-9.]+(?:e[+-]?[0-9]+)?[a-z]*"
 

@@ -2,7 +2,7 @@ saddlenoise model core four-port
 .include partitions.spice
 
 * core with its bias and Ls
-Xamplifier rfin bias cascode drain vss amplifier
+Xamplifier rfin bias cascode drain vdd vss amplifier
 Xbias iref bias cascode imon test_en enable_bar vdd vss bias_network
 
 * reference current from the chip's bias generator

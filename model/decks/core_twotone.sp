@@ -4,7 +4,7 @@ saddlenoise model core two-tone
 .param tone=$AMPLITUDE_LOW
 
 * schematic core with its bias, loaded by the tank, tap and detector into 50 ohm
-Xamplifier rfin bias cascode drain vss amplifier
+Xamplifier rfin bias cascode drain vdd vss amplifier
 Xbias iref bias cascode imon test_en enable_bar vdd vss bias_network
 Xoutput drain rfout det_out iref test_en enable_bar vdd vss output_network
 Xdecoupling vdd vss supply_decoupling
