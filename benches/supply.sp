@@ -111,7 +111,7 @@ Raggressor aggressor_flag 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vss) v(vdd) v(board_vdd)
+save v(rfout) v(vss) v(vdd) v(board_vdd) v(xdut.xrailclamp.clamp_gate)
 
 * transfer from the board supply, 1 to 100 MHz
 ac dec 100 1meg 100meg
@@ -140,6 +140,10 @@ if run_aggressor > 0.5
   else
     linearize v(rfout) v(vss) v(vdd)
     wrdata supply_tran.dat v(rfout) v(vss) v(vdd)
+
+    * take the rail clamp's gate, which must stay off under the baseband's noise
+    let clamp_gate_max_mv = vecmax(v(xdut.xrailclamp.clamp_gate) - v(vss)) * 1000
+    echo "clamp_gate_max_mv = $&clamp_gate_max_mv"
   end
 end
 .endc
