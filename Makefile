@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/saddlenoise.toml
-BENCHES := sparam noise bias function detector replica twotone supply model
+BENCHES := sparam noise bias function detector replica twotone supply hbm model
 PIP_PACKAGES := numpy==2.4.6 scikit-rf==2.2.0 pytest==9.2.0 matplotlib==3.11.2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install typical test unit layout signoff locus crossings calibrate match windows reference spur model replica aggressor plots pictures clean
+.PHONY: all install typical test unit layout signoff locus crossings calibrate match windows reference spur hbm model replica aggressor plots pictures clean
 
 all: typical
 
@@ -62,6 +62,11 @@ match: layout
 # Run the supply bench with its aggressor transient at every corner, about 5 minutes a corner
 spur: layout
 	signoff sim $(CONFIG) supply --samples 0 --at aggressor=1 --out build/signoff/spur
+
+# Zap the input at 0.5, 1 and 2 kV of either polarity against vss and against vdd, at tt and ss_hot
+hbm: layout
+	signoff sim $(CONFIG) hbm --corner tt,ss_hot --samples 0 -j 8 --at zap=500,1000,2000,-500,-1000,-2000 \
+		--at reference=0,1 --out build/signoff/hbm
 
 # Run the detector bench at reltol 1e-6 and a 10 ps step at tt and ss_hot, about 20 minutes each
 # Signoff refuses a second [spice] options, so the deck takes its tolerance and step as parameters.
