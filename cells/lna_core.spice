@@ -6,9 +6,9 @@
 Xcdc1 bias pad sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 Xcdc2 bias pad sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* gate to source Cex, 247 fF, the least NF of the match sweep on the extracted circuit that
+* gate to source Cex, 267 fF, the least NF of the match sweep on the extracted circuit that
 * keeps S11 within its margins with Lg 5 % either way (make match)
-Xcex gate source sky130_fd_pr__cap_mim_m3_1 w=10.93 l=10.93
+Xcex gate source sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37
 
 * input device, W = 150 um at 3.8 mA from the locus run
 * 200 fingers of 0.75 um so that a 1:100 replica is two equal fingers

@@ -5,7 +5,7 @@ set finger_width 0.75     ;# um, M1 and M2
 set finger_length 0.15    ;# um
 set fingers 200           ;# each of M1 and M2
 set rows 4                ;# rows of M1 and of M2
-set cex_side 10.93        ;# um, Cex
+set cex_side 11.37        ;# um, Cex
 set cdc_side 27           ;# um, each of the two Cdc units
 set diode_vss_finger 2    ;# um, two of them for the nfet gate diode
 set diode_vdd_finger 3.5  ;# um, two of them for the pfet gate diode
