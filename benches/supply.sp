@@ -138,12 +138,13 @@ if run_aggressor > 0.5
   if reached < $stop_time - 1e-12
     echo Error: the transient stopped at $&reached s of $stop_time s
   else
-    linearize v(rfout) v(vss) v(vdd)
-    wrdata supply_tran.dat v(rfout) v(vss) v(vdd)
-
     * take the rail clamp's gate, which must stay off under the baseband's noise
+    * Read it before linearize, whose new plot holds only the vectors that it names.
     let clamp_gate_max_mv = vecmax(v(xdut.xrailclamp.clamp_gate) - v(vss)) * 1000
     echo "clamp_gate_max_mv = $&clamp_gate_max_mv"
+
+    linearize v(rfout) v(vss) v(vdd)
+    wrdata supply_tran.dat v(rfout) v(vss) v(vdd)
   end
 end
 .endc
