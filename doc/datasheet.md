@@ -1,6 +1,6 @@
 # saddlenoise datasheet
 
-saddlenoise is a 2.45 GHz low-noise amplifier hard macro in SKY130 for the receiver of a wireless-sensor-network chip. It amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from a 1.8 V rail that it shares with the digital baseband. Its input pad carries its own ESD clamp, and the pad and clamp capacitance is part of the input match. You connect one off-chip inductor Lg between the 50 ohm antenna side and the rfin pad, and take the output at rfout into a 50 ohm load on the die. A test block lets a production tester read the gain from two DC readings of a detector and one replica current, with no RF instrument on the output.
+saddlenoise is a 2.45 GHz low-noise amplifier hard macro in SKY130 for the receiver of a wireless-sensor-network chip. It amplifies 2.400 to 2.4835 GHz at a fixed core current of 3.8 mA from a 1.8 V rail that it shares with the digital baseband. Its input pad carries its own ESD network, a dual clamp at the pad, a rail clamp from vdd to vss and a dual diode at the input device's gate, and the pad and clamp capacitance is part of the input match. You connect one off-chip inductor Lg between the 50 ohm antenna side and the rfin pad, and take the output at rfout into a 50 ohm load on the die. A test block lets a production tester read the gain from two DC readings of a detector and one replica current, with no RF instrument on the output.
 
 ## Circuit
 
@@ -8,18 +8,19 @@ A cascode, inductively degenerated common-source stage sits behind the pad. An o
 
 | Block | What it holds | Sizes and reason |
 |---|---|---|
-| esd_clamp | 60 um pad on met5, gate-off nfet to vss, gate-off pfet to vdd | 34 fingers of 5 um each, 258 to 301 fF with the pad at 2.45 GHz over the corners, extracted |
-| lna_core | Cdc, Cex, M1, cascode M2 | Cdc 2.9 pF, Cex 247 fF (chosen on the extracted circuit by `make match`), M1 and M2 150 um as 200 fingers of 0.75 um at L 0.15, in common-centroid rows |
+| esd_clamp | 60 um pad on met5 over a patterned poly ground shield, gate-off nfet to vss, gate-off pfet to vdd | 34 fingers of 5 um each, 261 to 305 fF with the pad at 2.45 GHz over the corners, extracted (`signoff run signoff/esd_clamp.toml`) |
+| rail_clamp | RC-triggered nfet_01v8 clamp from vdd to vss, inverter, res_high_po and MIM trigger | clamp 2400 um in 150 fingers of 16 um, trigger 287 kohm and 1.82 pF (0.52 us at tt, 0.39 to 0.66 us over the corners), 1.96 to 2.09 V at 1.33 A, extracted (`signoff run signoff/rail_clamp.toml`) |
+| lna_core | Cdc, Cex, M1, cascode M2, gate diodes | Cdc 2.9 pF, Cex 267 fF (chosen on the extracted circuit by `make match`), M1 and M2 150 um as 200 fingers of 0.75 um at L 0.15, in common-centroid rows, gate-off nfet (4 um) and pfet (7 um) diodes from M1's gate to vss and vdd, 7.3 fF at tt |
 | bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 15 kohm, degeneration 7.9 ohm in 15 high-resistance poly strips |
 | tank_match | Ld to vdd, tap C1 and C2 with 1 ohm under C2 | Ld 7.29 nH at Q 10, centring S21 on 2.442 GHz at tt, C1 0.55 pF, C2 1.4 pF |
 | detector | weak-inversion source follower behind a 0.46 divider, 500 ohm output filter | 40 um follower at 15 uA, Cc and Cg 207 fF each |
 | current_replica | copy of 60 of M1's unit fingers with its cascode, 30:1 pfet mirror, 1:1 nfet mirror, switch to imon, test_en inverter | 1.14 mA in the copy, 38 uA into imon at 1.2 V forced |
 
-Ls (2.725 nH) and Ld are lumped inductor models with a Q of 10, outside the drawn core. The clamp with its pad, the core, the bias mirror and the detector are drawn and simulated extracted together. tank_match, current_replica and the lumped inductors are schematics, which is why signoff labels the whole-circuit rows schematic.
+Ls (2.725 nH) and Ld are lumped inductor models with a Q of 10, outside the drawn core. The clamp with its pad, the rail clamp, the core, the bias mirror and the detector are drawn and simulated extracted together. tank_match, current_replica and the lumped inductors are schematics, which is why signoff labels the whole-circuit rows schematic.
 
-| esd_clamp | lna_core | bias_mirror | detector |
-|---|---|---|---|
-| ![esd_clamp](layout_esd_clamp.png) | ![lna_core](layout_lna_core.png) | ![bias_mirror](layout_bias_mirror.png) | ![detector](layout_detector.png) |
+| esd_clamp | rail_clamp | lna_core | bias_mirror | detector |
+|---|---|---|---|---|
+| ![esd_clamp](layout_esd_clamp.png) | ![rail_clamp](layout_rail_clamp.png) | ![lna_core](layout_lna_core.png) | ![bias_mirror](layout_bias_mirror.png) | ![detector](layout_detector.png) |
 
 ## Ports
 
@@ -199,4 +200,36 @@ In `make model` on 2026-12-25, on the circuit of commit 30ad479, with the drawn 
 
 ## ESD protection
 
-The clamp is not rated. The kit's device models carry no failure current or breakdown data for the clamp's junctions, and the rail clamp that returns a pad strike from vdd to vss belongs to the chip, so no HBM bench here can give a level that silicon would hold. The clamp's two devices are 170 um each of reverse-biased drain junction, and the pad's capacitance with them is 278 fF at tt, extracted. Rate the pad on silicon, with the chip's own rail clamp, before you claim a level.
+The input's ESD network has three parts. The dual clamp at the pad is two gate-off devices whose drain junctions sit on the pad, an nfet to vss and a pfet to vdd, each 34 fingers of 5 um. The rail clamp beside the pad is a 2400 um nfet from vdd to vss, driven by an inverter from a res_high_po and MIM trigger of 0.52 us at tt, so that it conducts for the length of a zap and is off in normal use. A gate-off nfet and pfet at M1's gate limit the voltage that Cdc passes from the pad to the gate. The pad sits over a patterned poly shield tied to vss, which also carries its field off the substrate.
+
+A zap at rfin takes one of four paths, depending on its polarity and on which rail returns it.
+
+| Zap at rfin | Returned through | Path | Peak current at 2 kV (tt) |
+|---|---|---|---|
+| positive | vss, vdd open | pfet junction to vdd, then the rail clamp to vss | 1.24 A |
+| negative | vss, vdd open | nfet junction from vss | 1.25 A |
+| positive | vdd, vss open | pfet junction to vdd | 1.25 A |
+| negative | vdd, vss open | the rail clamp from vdd to vss, then the nfet junction | 1.24 A |
+
+The hbm bench zaps the unpowered macro through the JS-001 network (100 pF charged to the zap voltage, 1.5 kohm, 5 uH for a 7 ns rise), with the drawn blocks extracted, and runs to 1 us. Its rows hold M1's greatest gate-to-source and gate-to-drain voltage within 5 V at plus and minus 2 kV against vss and vdd, at tt and ss_hot (hbm_gate_source and hbm_gate_drain). The table gives `make hbm` on 2026-12-25, on the circuit of commit 8dd581b. Each figure is the greatest over the four paths, and the path is named where one path sets it.
+
+| Zap | Corner | M1 gate to source | M1 gate to drain | Pad against the return | vdd to vss |
+|---|---|---|---|---|---|
+| 0.5 kV | tt | 2.41 V (positive, vss) | 2.41 V (positive, vss) | 2.86 V (positive, vss) | 1.63 V |
+| 1 kV | tt | 2.46 V (positive, vss) | 2.45 V (positive, vss) | 3.80 V (positive, vss) | 1.73 V |
+| 2 kV | tt | 3.04 V (positive, vss) | 3.03 V (positive, vss) | 5.64 V (positive, vss) | 1.84 V |
+| 0.5 kV | ss_hot | 2.36 V (positive, vss) | 2.36 V (positive, vss) | 2.86 V (positive, vss) | 1.59 V |
+| 1 kV | ss_hot | 2.42 V (positive, vss) | 2.42 V (positive, vss) | 3.86 V (positive, vss) | 1.70 V |
+| 2 kV | ss_hot | 2.98 V (positive, vss) | 2.97 V (positive, vss) | 5.77 V (positive, vss) | 2.41 V |
+
+The positive zap against vss is the hardest path, because its current crosses both the pfet junction and the rail clamp. There the gate follows vdd plus the gate diode's drop. On the other three paths M1's gate stays within 1.3 V. At ss_hot the rail's 2.41 V comes late in the zap (a run to 300 ns read 1.98 V), after the trigger has charged and the clamp lets go while a few mA still flow. That rise is slow, so the gate does not follow it.
+
+The figures support an estimate of 2 kV HBM at rfin, with M1's gate held to 3.04 V against the 5 V at which its 4.1 nm oxide is at risk. This is an estimate from the kit's models and not a rating. The kit's junction and MOS models are not calibrated at amperes, they have no breakdown, snapback or failure current, and their body resistors are fixed per instance. The bench therefore runs on the extracted blocks, where every finger is its own device, and it cannot show whether a junction survives 1.24 A (7 mA per um of the dual clamp's junction width). Rate the pad on silicon before you claim a level.
+
+The macro protects its own rfin path only. The chip must provide the rest.
+
+- A clamp on every pad of the digital baseband and of the chip's own supply, since the macro's rail clamp sits beside rfin and protects vdd and vss only as seen from rfin.
+- Protection on iref, test_en, det_out and imon wherever they reach a pad, for example on a tester's probe pad for det_out and imon. The macro gives these pins none.
+- A CDM check of the assembled chip, which no bench here runs.
+
+In normal use the rail clamp is off. Its trigger's time constant is 0.52 us at tt and 0.39 to 0.66 us over the locked corners and project crossings, and its gate stays at or under 0.22 V during a supply ramp over 7 us, ten of the slowest time constants. The block leaks 6.7 nA at ff, 1.89 V and 85 C, and 0.3 to 8.6 nA at the other corners. These figures are from `signoff sim` of the block's rail_clamp_leakage bench at each corner, extracted, on 2026-12-25. A supply that ramps much faster than the trigger would turn the clamp on for about one time constant and draw a large current from the rail while it lasts, which no bench here runs. Ramp vdd over 7 us or more.

@@ -205,3 +205,36 @@ The error is the solver's, not the step's: at reltol 1e-4 a smaller step reads f
 | reltol 1e-4, 10 ps | 1.6881 mV (+0.10 %) | 1.0535 mV (+2.1 %) |
 | reltol 5e-5, 10 ps, the CI bench | 1.6846 mV (-0.10 %) | 1.0361 mV (+0.40 %) |
 
+
+## Rail clamp slips met while drawing
+
+The rail clamp (`signoff run signoff/rail_clamp.toml`, extracted) met these on its way to its rows.
+
+- The inverter's pull-up at L 0.15 leaked 28 nA/um at ff, 1.89 V and 85 C, 2.3 uA in all against the leakage row's 1 uA. At L 0.25 the block leaks 6.7 nA there.
+- The kit's pfet bins end at 100 um of total width, so a single 160 um pull-up had no model. It is two instances of 80 um.
+- With 5 um fingers the clamp's nfet failed the model's parameter check (a negative Pclm) at ss and 85 C. The fingers are 16 um, which also holds the block to 175 extracted devices.
+- Guard rings 0.26 um apart at an 18.0 um row pitch broke the 0.27 um rule, the trigger's via stack sat inside the MIM's spacing, and via2 arrays overlapped where the bands met the columns. The rows are 18.1 um apart, the stack sits 1.5 um clear of the MIM, and the band vias stop short of the columns.
+
+## Pull-down noise left NFmin undefined at ff_cold
+
+With the rail clamp in the macro, the match bench's NFmin from sp noise read nan at ff_cold, while the .noise figure was unchanged. Removing the clamp's parts one at a time on the schematic found the inverter's pull-down, two fingers of 10 um at L 0.15. That bin of the kit's nfet_01v8 (fingers over 7 um) gives a fully-on device at zero drain voltage negative thermal noise at ff and -40 C, and sp noise then has no real NFmin. The pull-down is now drawn at L 0.18, whose bin keeps its noise positive, and NFmin at ff_cold reads as before. Its only duty is to hold the clamp's gate at vss when powered, so the longer gate costs nothing.
+
+## Pad shield first tied through a guard ring
+
+The first shield's spine joined the met1 that ties the clamp nfet's gates to its guard ring. The ring's sides are 0.17 um of li1, about 400 ohm each, so the shield's whole current would have run through about 200 ohm, a loss of about 30 kohm in parallel at the pad, and the tie closed a loop through the ring. Capacitance-only extraction cannot see either. The spine now runs down to the nfet's met2 vss rail and joins it by via1 at that one point.
+
+## What the pad shield leaves unmodelled
+
+The shield is 13 poly strips of 4 um under the pad, 0.21 um apart, joined by a met1 spine at one edge and tied to vss at one point. Extraction of the pad alone (scratch runs, not committed) puts 25.5 fF of the plate's capacitance on the shield and 10.7 fF still on the substrate, most of it the fringe beyond the shield's outline. Extraction is capacitance only, so the shield's own resistance (up to 1.5 kohm from its farthest strip end, 48 ohm per square) and the substrate's resistance under the 10.7 fF are not simulated. Both are put back in cells/saddlenoise.spice as one estimate, 210 kohm from rfin to vss at 2.45 GHz: 293 kohm for the shield's strips in parallel with 737 kohm for 50 ohm of substrate under the residual. Before the shield the estimate was 66 kohm, and the loss's sensitivity to the unknown substrate resistance is now about a tenth of what it was. Eddy current in the strips, the tie's inductance, and the 27 fF that now couple the pad straight to the clamp's vss rail (so that noise on vss reaches the pad) are not modelled.
+
+## Gate diodes first drawn too large
+
+The first gate diodes (nfet 5 um, pfet 8 um) added 5.3 fF of junction and 3.2 fF of wiring at M1's gate, more than the 8 fF that keeps the input's resonance within 1 %. They are now 4 um and 7 um in two fingers each, the inner diffusion on the gate, and add 7.3 fF at tt (6.9 to 7.6 fF over tt, ss_hot and ff_cold, extracted). Each stays at least 0.75 V reverse-biased at ss_hot with a -30 dBm tone, from the core bench's operating point.
+
+## The ESD network took the match's margin
+
+With the pad shield (4.3 fF more at the pad), the gate diodes (7.3 fF at the gate) and the pad's loss estimate at 210 kohm, the drawn Cex of 247 fF with Lg 6.1 nH gave NF 2.17 dB at tt and S11 -8.83 dB at a cap-low corner with Lg 5 % low (`make match`, drawn blocks extracted), inside the -8 dB limit but outside the -9 dB margin. The sweep's least NF that holds S11 at most -10 dB at tt and at most -9 dB at every locked corner and project crossing with Lg 5 % either way was Cex 20 fF larger with Lg unchanged (NF 2.26 dB at tt, worst S11 -9.03 dB). The trials of Lg 6.6 nH with Cex 20 to 40 fF smaller passed the cap-low corners with Lg 5 % low but reached -8.06 to -8.11 dB at ss_hot_passive_low with Lg 5 % high. Cex is drawn at 267 fF.
+
+## HBM runs of 300 ns missed the rail's late rise
+
+A placeholder clamp whose trigger charged in about 50 ns, used while the HBM bench was written, let go while the network still drove 0.7 A. In a 2 kV zap against vss vdd rose to 8.1 V and M1's gate to 4.3 V (tt, schematic clamp, no gate diodes). The drawn clamp's 0.52 us trigger holds vdd at 1.84 V through the peak. Its trigger still charges before the network has fully discharged, and from about 0.4 us the clamp lets go while a few mA still flow, so the rail rises again. A run to 1 us read the rail at 2.89 V at tt in a first trial and reads 2.41 V at ss_hot as built, where a run to 300 ns read 1.98 V. The bench now runs to 1 us. The late rise is slow, so M1's gate stays near 0.4 V through it.
