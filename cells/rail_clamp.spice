@@ -38,16 +38,17 @@ Xup2 clamp_gate trigger vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=4
 Xdown clamp_gate trigger vss vss sky130_fd_pr__nfet_01v8 L=0.18 W=20 nf=2
 + ad=3.3 as=6.2 pd=20.66 ps=41.24
 
-* clamp, 2400 um in 150 fingers of 16 um, three rows of 50
+* clamp, 2400 um in one row of 50 fingers of 48 um
 * 2000 um gave 2.32 V at 1.33 A at ss and 85 C, extracted, and 2400 um gives 2.08 V, which
 * leaves room for the straps' resistance that the capacitance-only extraction leaves out.
-* Each row is one instance, because the nfet's bins end at 1010 um.
+* Fingers of 48 um hold the block to 75 extracted devices, because every bench carries them.
+* The row is three instances of 17, 17 and 16 fingers, because the nfet's bins end at 1010 um.
 * The drain takes the 25 inner odd strips of 0.33 um, the source the 24 even ones and both
-* ends of 0.31 um, with the gate edge in the perimeter.
-Xclamp1 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=800 nf=50
-+ ad=132 as=136.64 pd=816.5 ps=849.08
-Xclamp2 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=800 nf=50
-+ ad=132 as=136.64 pd=816.5 ps=849.08
-Xclamp3 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=800 nf=50
-+ ad=132 as=136.64 pd=816.5 ps=849.08
+* ends of 0.31 um, with the gate edge in the perimeter, shared in proportion to the fingers.
+Xclamp1 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=816 nf=17
++ ad=134.64 as=139.37 pd=821.61 ps=854.45
+Xclamp2 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=816 nf=17
++ ad=134.64 as=139.37 pd=821.61 ps=854.45
+Xclamp3 vdd clamp_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=768 nf=16
++ ad=126.72 as=131.17 pd=773.28 ps=804.19
 .ends rail_clamp

@@ -25,6 +25,7 @@ BENCHES = {
     "noise": "core noise figure",
     "bias": "bias mirror operating point",
     "detector": "detector and replica",
+    "hbm": "ESD network, a 2 kV zap at rfin against vss with vdd open",
 }
 
 

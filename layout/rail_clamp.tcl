@@ -4,14 +4,14 @@ load rail_clamp -force
 puts "rail_clamp: drawing"
 
 # set the sizes
-# 150 clamp fingers of 16 um in three rows of 50, 2400 um in all
-set rows 3
+# 50 clamp fingers of 48 um in one row, 2400 um in all
+set rows 1
 set fingers 50
-set finger_width 16
+set finger_width 48
 set pitch 0.48
 set row_pitch 18.1
 set clamp_x 19.455
-set clamp_y 10.0
+set clamp_y 28.1
 # inverter pull-up of 8 fingers of 20 um at L 0.25, pull-down of 2 of 10 um at L 0.18
 set up_x 43.5
 set up_y 44.0
@@ -136,7 +136,7 @@ for {set row 0} {$row < $rows} {incr row} {
     strap_row $clamp_x $cy $fingers $pitch $finger_width
     gate_bars $cy $finger_width 0.16 $gate_x1 $last_gate
     # drain band out to the vdd column, source band out to the vss column
-    # Each band is met2 and met3 tied by via2 along its length, to carry a third of 1.33 A.
+    # Each band is met2 and met3 tied by via2 along its length, to carry the 1.33 A.
     # Stop the bands' via2 short of the columns' own, because merged via areas break Magic's cut arrays.
     foreach {x1 y1 x2 y2 via1 via2} [list $vdd_x1 [expr {$cy + 0.3}] [expr {$ring_right + 0.4}] [expr {$cy + $half - 0.2}] \
             [expr {$vdd_x2 + 0.5}] [expr {$ring_right + 0.2}] \
