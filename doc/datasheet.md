@@ -9,7 +9,7 @@ A cascode, inductively degenerated common-source stage sits behind the pad. An o
 | Block | What it holds | Sizes and reason |
 |---|---|---|
 | esd_clamp | 60 um pad on met5 over a patterned poly ground shield, gate-off nfet to vss, gate-off pfet to vdd | 34 fingers of 5 um each, 261 to 305 fF with the pad at 2.45 GHz over the corners, extracted (`signoff run signoff/esd_clamp.toml`) |
-| rail_clamp | RC-triggered nfet_01v8 clamp from vdd to vss, inverter, res_high_po and MIM trigger | clamp 2400 um in 150 fingers of 16 um, trigger 287 kohm and 1.82 pF (0.52 us at tt, 0.39 to 0.66 us over the corners), 1.96 to 2.09 V at 1.33 A, extracted (`signoff run signoff/rail_clamp.toml`) |
+| rail_clamp | RC-triggered nfet_01v8 clamp from vdd to vss, inverter, res_high_po and MIM trigger | clamp 2400 um in one row of 50 fingers of 48 um, trigger 287 kohm and 1.82 pF (0.52 us at tt, 0.39 to 0.66 us over the corners), 1.95 to 2.08 V at 1.33 A at tt, ss_hot and ff_cold, extracted (`signoff run signoff/rail_clamp.toml`) |
 | lna_core | Cdc, Cex, M1, cascode M2, gate diodes | Cdc 2.9 pF, Cex 267 fF (chosen on the extracted circuit by `make match`), M1 and M2 150 um as 200 fingers of 0.75 um at L 0.15, in common-centroid rows, gate-off nfet (4 um) and pfet (7 um) diodes from M1's gate to vss and vdd, 7.3 fF at tt |
 | bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 15 kohm, degeneration 7.9 ohm in 15 high-resistance poly strips |
 | tank_match | Ld to vdd, tap C1 and C2 with 1 ohm under C2 | Ld 7.29 nH at Q 10, centring S21 on 2.442 GHz at tt, C1 0.55 pF, C2 1.4 pF |
