@@ -37,7 +37,7 @@ Ls (2.725 nH) and Ld are lumped inductor models with a Q of 10, outside the draw
 
 ## Connecting the amplifier
 
-Lg is 6.1 nH in all, a 5.1 nH E24 SMT inductor with a Q of 75 or more on the board and the 1 nH bond wire to rfin. Use a 5 % part. With Lg 5 % under or over, S11 stays at or under -9.0 dB in band at every locked corner and project crossing (row s11_lg_tolerance, worst at ff_cold with Lg 5 % low), against the specification's -8 dB. Return the 50 ohm source to board ground.
+Lg is 6.1 nH in all, a 5.1 nH E24 SMT inductor with a Q of 75 or more on the board and the 1 nH bond wire to rfin. Use a 5 % part. With Lg 5 % under or over, S11 stays at or under -9.0 dB in band at every locked corner and project crossing (row s11_lg_tolerance, worst at ss_hot_passive_low with Lg 5 % high, CI run of 5f4d846), against the specification's -8 dB. Return the 50 ohm source to board ground.
 
 Take rfout into the next stage's 50 ohm on the die, returned to die vss rather than to board ground, because a load returned through the down-bonds couples the output back to the input at several GHz. Down-bond vss with several bonds (the benches use 0.2 nH and 0.05 ohm). vdd comes through one bond wire shared with the digital baseband, whose own 100 pF decoupling the benches include.
 
@@ -45,17 +45,17 @@ The chip's bias generator must source 1.9 mA into iref. The pin is the bias diod
 
 ## Normal operation
 
-Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 30ad479 (2026-12-24). They are simulated on the four drawn blocks extracted together.
+Hold test_en low. The detector and the replica then draw no current, and det_out is held at vss. The figures below come from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 5f4d846 (2026-12-25). They are simulated on the five drawn blocks extracted together.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, least in band | at least 8 dB | 13.0 dB | 11.1 dB | 12.2 dB | 12.7 dB |
-| NF at 2.45 GHz, from .noise | at most 5.0 dB | 2.14 dB | 3.14 dB | 1.85 dB | 1.33 dB |
-| S11 at the board side of Lg, greatest in band | at most -8 dB | -11.5 dB | -11.4 dB | -12.1 dB | -9.6 dB |
-| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.22 | 4.02 | 3.06 | 2.71 |
-| abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.992 | 0.993 | 0.992 | 0.991 |
+| S21, least in band | at least 8 dB | 12.8 dB | 10.9 dB | 12.0 dB | 12.6 dB |
+| NF at 2.45 GHz, from .noise | at most 5.0 dB | 2.27 dB | 3.32 dB | 1.97 dB | 1.40 dB |
+| S11 at the board side of Lg, greatest in band | at most -8 dB | -11.2 dB | -10.8 dB | -11.5 dB | -9.7 dB |
+| Rollett K, least over 0.1 to 10 GHz | above 1 | 3.11 | 3.86 | 2.97 | 2.63 |
+| abs(delta), greatest over 0.1 to 10 GHz | below 1 | 0.993 | 0.994 | 0.993 | 0.993 |
 | Supply to output, 1 to 100 MHz | at most -20 dB | -34.6 dB | -33.6 dB | -33.6 dB | -35.8 dB |
-| Tone gain after a supply ramp | at least 8 dB | 13.1 dB | 11.4 dB | 12.5 dB | 13.3 dB |
+| Tone gain after a 7 us supply ramp | at least 8 dB | 12.9 dB | 11.2 dB | 12.4 dB | 13.1 dB |
 | Core current after the supply ramp | 3.61 to 3.99 mA | 3.81 mA | 3.85 mA | 3.84 mA | 3.79 mA |
 | IIP3, two tones at 2.44 and 2.46 GHz | at least -12 dBm | +4.4 dBm | | | |
 | Supply power, iref included | at most 14.4 mW | 10.4 mW | | | |
@@ -64,14 +64,16 @@ The same rows at the crossings that the locked corners leave out, where the tran
 
 | Figure | ff_cold_passive_high | ss_hot_passive_low | ff_hot_passive_low |
 |---|---|---|---|
-| S21, least in band | 13.0 dB | 11.6 dB | 12.0 dB |
-| NF at 2.45 GHz | 1.49 dB | 2.82 dB | 2.28 dB |
-| S11, greatest in band | -13.2 dB | -9.8 dB | -10.3 dB |
-| Rollett K | 2.88 | 3.56 | 3.48 |
+| S21, least in band | 12.8 dB | 11.5 dB | 11.9 dB |
+| NF at 2.45 GHz | 1.58 dB | 2.96 dB | 2.40 dB |
+| S11, greatest in band | -13.1 dB | -9.5 dB | -10.2 dB |
+| Rollett K | 2.78 | 3.44 | 3.37 |
 | Supply to output | -33.6 dB | -35.7 dB | -35.8 dB |
-| Core current | 3.95 mA | 3.72 mA | 3.77 mA |
+| Core current | 3.95 mA | 3.72 mA | 3.78 mA |
 
 ff_cold_passive_high is ff, 1.89 V, -40 C with resistors and capacitors high, ss_hot_passive_low is ss, 1.71 V, 85 C with both low, and ff_hot_passive_low is ff, 1.71 V, 85 C with both low. Six more crossings of each block's shortest bench are in `doc/crossings.md`.
+
+The plot below comes from the sparam runs of `make windows` on commit 242f8b9 (`python3 design/plots.py --runs build/windows/corners/spec`), extracted.
 
 ![S-parameters and stability over the corners](sparam_corners.png)
 
@@ -79,40 +81,40 @@ K has its least value near 420 MHz, where the supply bond wire resonates with th
 
 ### Digital noise on the shared supply
 
-The supply bench can also drive the shared vdd bond wire with a seeded pattern of 12 buffered lanes at 32 MHz, standing in for the digital baseband, and read the lines at rfout into 50 ohm. No row judges these figures, and CI leaves the transient out because it takes about 5 minutes a corner. They come from `make spur` on 2026-12-25, on the circuit of commit 30ad479, with the four drawn blocks extracted.
+The supply bench can also drive the shared vdd bond wire with a seeded pattern of 12 buffered lanes at 32 MHz, standing in for the digital baseband, and read the lines at rfout into 50 ohm. It also reads the rail clamp's gate, which must stay off under that noise. No row judges these figures, and CI leaves the transient out because it takes about 5 minutes a corner. They come from `make spur` on 2026-12-25, on the circuit of commit 8dd581b, with the five drawn blocks extracted and the rail clamp in three rows of 16 um fingers.
 
-| Corner | Strongest line at rfout, 1 MHz to 3 GHz | Strongest line in band | Die supply, peak to peak |
-|---|---|---|---|
-| tt | -69.9 dBm at 416 MHz | -102.1 dBm | 16.0 mV |
-| ss_hot | -70.8 dBm at 416 MHz | -104.9 dBm | 13.8 mV |
-| ss_cold | -70.5 dBm at 416 MHz | -106.0 dBm | 13.3 mV |
-| ff_cold | -70.2 dBm at 416 MHz | -101.4 dBm | 17.4 mV |
-| ff_cold_passive_high | -68.7 dBm at 416 MHz | -101.7 dBm | 16.7 mV |
-| ss_hot_passive_low | -71.7 dBm at 416 MHz | -104.1 dBm | 14.5 mV |
-| ff_hot_passive_low | -71.4 dBm at 416 MHz | -102.9 dBm | 15.5 mV |
+| Corner | Strongest line at rfout, 1 MHz to 3 GHz | Strongest line in band | Die supply, peak to peak | Rail clamp's gate, greatest |
+|---|---|---|---|---|
+| tt | -69.7 dBm at 416 MHz | -102.2 dBm | 15.9 mV | 0.69 mV |
+| ss_hot | -70.9 dBm at 416 MHz | -105.0 dBm | 13.5 mV | 0.75 mV |
+| ss_cold | -70.7 dBm at 416 MHz | -106.1 dBm | 13.1 mV | 0.46 mV |
+| ff_cold | -69.7 dBm at 416 MHz | -101.5 dBm | 17.5 mV | 0.53 mV |
+| ff_cold_passive_high | -68.8 dBm at 416 MHz | -101.8 dBm | 16.5 mV | 0.50 mV |
+| ss_hot_passive_low | -71.2 dBm at 416 MHz | -104.3 dBm | 14.6 mV | 0.79 mV |
+| ff_hot_passive_low | -70.9 dBm at 416 MHz | -103.0 dBm | 15.5 mV | 0.82 mV |
 
-The strongest line sits at 416 MHz, a harmonic of the pattern that falls next to the supply bond wire's resonance with the on-die decoupling.
+The strongest line sits at 416 MHz, a harmonic of the pattern that falls next to the supply bond wire's resonance with the on-die decoupling. The rail clamp's gate moves by under 1 mV, so the baseband's noise cannot trigger it.
 
 ### Core current over mismatch
 
-Over 20 mismatch seeds at tt the core current spreads 3.6096 to 3.92 mA, and over 20 seeds at the two crossings that stretch the mirror most it spreads 3.55 to 4.08 mA, against 3.61 to 3.99 mA (CI run of 30ad479, extracted). Both rows are unmet and listed in `signoff/pending`, after three recorded attempts (`doc/design_notes.md`). The kit scales each finger's threshold mismatch by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did.
+Over 20 mismatch seeds at tt the core current spreads 3.578 to 4.017 mA, and over 20 seeds at the two crossings that stretch the mirror most it spreads 3.52 to 4.19 mA, against 3.61 to 3.99 mA (CI run of 5f4d846, extracted). In the CI run of 1f7af78, whose netlist held 100 more rail clamp fingers, the same seeds gave 3.645 to 3.928 mA at tt, with no change to the mirror. Both rows are unmet and listed in `signoff/pending`, after three recorded attempts (`doc/design_notes.md`). The kit scales each finger's threshold mismatch by that finger's own width, so the drawn mirror spreads about twice as far as its schematic did.
 
 ## Noise figure and its limits
 
-NF is 2.14 dB at tt from `.noise` on the whole circuit, with the source held at 290 K (CI run of 30ad479, extracted). The noise bench also runs `sp` noise on the same circuit and gives these figures at the board side of Lg.
+NF is 2.27 dB at tt from `.noise` on the whole circuit, with the source held at 290 K (CI run of 5f4d846, extracted). The noise bench also runs `sp` noise on the same circuit and gives these figures at the board side of Lg.
 
 | Figure at 2.45 GHz | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| NF from .noise | 2.14 dB | 3.14 dB | 1.85 dB | 1.33 dB |
-| NF from sp noise | 1.92 dB | 2.56 dB | 2.02 dB | 1.37 dB |
-| NFmin from sp noise | 1.52 dB | 1.88 dB | 1.55 dB | 1.19 dB |
-| NF less NFmin from sp noise | 0.41 dB | 0.68 dB | 0.47 dB | 0.18 dB |
+| NF from .noise | 2.27 dB | 3.32 dB | 1.97 dB | 1.40 dB |
+| NF from sp noise | 2.04 dB | 2.72 dB | 2.14 dB | 1.43 dB |
+| NFmin from sp noise | 1.55 dB | 1.93 dB | 1.59 dB | 1.21 dB |
+| NF less NFmin from sp noise | 0.48 dB | 0.79 dB | 0.56 dB | 0.22 dB |
 
-NF less NFmin at tt misses its stretch aim of 0.25 dB. The match is held where S11 stays at most -9 dB with Lg 5 % either way at every corner, and there the least NF still sits off the noise match (Design point).
+NF less NFmin at tt misses its stretch aim of 0.25 dB. The match is held where S11 stays at most -9 dB with Lg 5 % either way at every corner, and there the least NF still sits off the noise match (Design point). The ESD network costs about 0.12 dB at tt. The pad shield adds 4.3 fF at the pad and the gate diodes 7.3 fF at the gate, and the match that keeps its margin with them moved Cex from 247 to 267 fF (NF 2.14 dB at tt before, 2.27 dB now).
 
-Two limits of the kit's nfet_01v8 model bear on these figures. The model's 1/f noise reaches 2.45 GHz, which `.noise` counts and `sp` noise leaves out. That share, 0.22 dB at tt as the difference of the two, is an estimate from a 1/f model used outside its calibrated range, and silicon need not show it. The model has no induced gate noise, so the true NF of silicon can be higher than both, and the noise-optimum source impedance sits where the kit puts it, not where the classical theory would.
+Two limits of the kit's nfet_01v8 model bear on these figures. The model's 1/f noise reaches 2.45 GHz, which `.noise` counts and `sp` noise leaves out. That share, 0.23 dB at tt as the difference of the two, is an estimate from a 1/f model used outside its calibrated range, and silicon need not show it. The model has no induced gate noise, so the true NF of silicon can be higher than both, and the noise-optimum source impedance sits where the kit puts it, not where the classical theory would.
 
-The plot below comes from `make model` on 2026-12-25, on the circuit of commit 30ad479 with the drawn blocks extracted. Like every figure of the model, it leaves out the 1/f share.
+The plot below comes from `make model` on 2026-12-25, on the circuit of commit 5f4d846 with the drawn blocks extracted. Like every figure of the model, it leaves out the 1/f share.
 
 ![NF over the band from the model](nf_band.png)
 
@@ -126,7 +128,7 @@ Re[Zin] and Re[Zopt] do reach 50 ohm together, but only at about Cex 1.9 pF and 
 
 ![Re[Zin] and Re[Zopt] over Cex and Ls](../design/locus_map.png)
 
-The locus runs on the schematic with the pad's estimates, so its figures above are schematic. The drawn gate wiring (about 62 fF from gate to source and 39 fF from gate to vss) moves the noise optimum, so Cex and Lg are chosen again on the extracted circuit by `make match` (results in `design/match.csv`). The sweep runs the match bench through `signoff sim` with a trial capacitor beside the drawn Cex, scaled with the kit's MIM corner, over Cex and the E24 values of Lg at tt. It takes the least NF at 2.45 GHz that keeps S11 at most -10 dB at tt, then checks that trial at every locked corner and project crossing with Lg 5 % either way against -9 dB, one dB inside the specification's limit. The Lg tolerance at ff_cold, where the cap-low MIM and the fast device lift Re[Zin], bounds how far Cex can fall. The sweep on the 297 fF drawing chose 257 fF, the sweep on that drawing chose 247 fF, and the sweep on the 247 fF drawing keeps it. Drawn and extracted at 247 fF, the match bench gives NF 2.14 dB at tt and S11 no worse than -9.00 dB with Lg 5 % either way. Rerun `make match` after any change at the input.
+The locus runs on the schematic with the pad's estimates, so its figures above are schematic. The drawn gate wiring (about 62 fF from gate to source and 39 fF from gate to vss) moves the noise optimum, so Cex and Lg are chosen again on the extracted circuit by `make match` (results in `design/match.csv`). The sweep runs the match bench through `signoff sim` with a trial capacitor beside the drawn Cex, scaled with the kit's MIM corner, over Cex and the E24 values of Lg at tt. It takes the least NF at 2.45 GHz that keeps S11 at most -10 dB at tt, then checks that trial at every locked corner and project crossing with Lg 5 % either way against -9 dB, one dB inside the specification's limit. The Lg tolerance at ff_cold, where the cap-low MIM and the fast device lift Re[Zin], bounds how far Cex can fall. The sweep on the 297 fF drawing chose 257 fF, the sweep on that drawing chose 247 fF, and the sweep on the 247 fF drawing keeps it. Drawn and extracted at 247 fF, the match bench gave NF 2.14 dB at tt and S11 no worse than -9.00 dB with Lg 5 % either way. The ESD network's shield and gate diodes then took that margin (S11 -8.83 dB at a cap-low corner with Lg 5 % low), the sweep on the 247 fF drawing chose 267 fF with Lg unchanged, and the sweep on the 267 fF drawing keeps it. Drawn and extracted at 267 fF, the match bench gives NF 2.27 dB at tt and S11 no worse than -9.03 dB with Lg 5 % either way (ss_hot_passive_low with Lg 5 % high). Rerun `make match` after any change at the input.
 
 ### Bias current and power
 
@@ -134,7 +136,7 @@ The mirror runs at 1:2, so the bias diode draws 1.9 mA of the 5.8 mA that the ma
 
 ## Test mode
 
-Raise test_en to enable the detector and the replica. The replica copies the core current at 1:100 into imon, and the detector's DC output steps up by about 1.68 mV at tt when a -30 dBm tone reaches the input. Test mode draws about 1.2 mA more from vdd, most of it in the replica's copy, which runs 60 of M1's unit fingers at 1.14 mA so that its mismatch averages down before a 30:1 mirror divides it. imon follows the bias mirror, which sets M1's gate, and not the resistor corner, so from ff_cold to ff_cold_passive_high the core current rises 4 % while imon holds.
+Raise test_en to enable the detector and the replica. The replica copies the core current at 1:100 into imon, and the detector's DC output steps up by about 1.62 mV at tt when a -30 dBm tone reaches the input. Test mode draws about 1.2 mA more from vdd, most of it in the replica's copy, which runs 60 of M1's unit fingers at 1.14 mA so that its mismatch averages down before a 30:1 mirror divides it. imon follows the bias mirror, which sets M1's gate, and not the resistor corner, so from ff_cold to ff_cold_passive_high the core current rises 4 % while imon holds.
 
 ### Tester procedure
 
@@ -145,15 +147,15 @@ Raise test_en to enable the detector and the replica. The replica copies the cor
 5. Run the procedure on the three readings and the temperature:
 
 ```
-python3 -m tester --off 0.309127 --on 0.310811 --imon-ua 38.39 --temp 27
+python3 -m tester --off 0.309127 --on 0.310748 --imon-ua 38.39 --temp 27
 ```
 
-It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8164 dB + 30 dB, where 10.8164 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.2803 - 0.011208 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `design/crossings.toml`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
+It prints each step and window, then PASS (exit 0) or FAIL with every reason (exit 1). A missing, negative or garbled reading, a temperature outside -40 to 85 C, or a windows file that is cut off stops it with an error (exit 2). The procedure reads the gain as 10 log10(step / 1 V) + 10.8167 dB + 30 dB, where 10.8167 dB is the constant that `make calibrate` made at tt on the extracted blocks (`benches/detector_calibration.spice`). It then takes away the reading error that a straight line in temperature expects, 0.2824 - 0.011223 T dB with T in C, fitted over the locked corners, the project crossings and the crossings of `design/crossings.toml`. The bare 1/T law of the square-law step would overcorrect. A part passes when both windows hold:
 
 | Window | Value | Made of |
 |---|---|---|
-| corrected gain | at least 8.937 dB | the specification's 8 dB, 0.407 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.530 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
-| imon | 29.64 to 45.63 uA | the replica bench's spread over the corners and crossings, 36.63 uA (ss_cold) to 38.64 uA (ff_hot_passive_low), and five sigma of the second draw of 20 seeds (1.398 uA) either side |
+| corrected gain | at least 8.918 dB | the specification's 8 dB, 0.400 dB of error left after the temperature fit (worst at ff_cold_passive_high), and 0.518 dB, the worst fall of S21 from 2.45 GHz to a band edge (ff_cold) |
+| imon | 30.16 to 45.10 uA | the replica bench's spread over the corners and crossings, 36.63 uA (ss_cold) to 38.64 uA (ff_hot_passive_low), and five sigma of the second draw of 20 seeds (1.292 uA) either side |
 
 The tester screens the gain and the replica's ratio. It does not screen the core current. The core current's mismatch spread, 2.6 % per sigma over 20 seeds at tt extracted (Design notes, Extracted fingers spread twice as far as the schematic), is wider than the replica can resolve.
 
@@ -168,35 +170,35 @@ The procedure judges only readings that a good part can give. It stops with an e
 
 So a reading typed in mV, det_out stuck at a rail or a negative voltage is an error, never a pass. The windows file names the run that set each bound.
 
-The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit a74421d on 2026-12-24, extracted: the detector, sparam and replica benches at the four locked corners, the three project crossings and the three crossings of `design/crossings.toml`, and the detector and replica benches over 20 seeds at tt drawn with `--seed 2027`, a draw apart from the one that tester_accepts judges in CI. The tone-off bounds (0.168 to 0.446 V) and the gain bound (16.68 dB) come from the same runs. The detector bench reads its step within 0.4 % of a reltol 1e-6 reference at tt and ss_hot (Design notes, Detector step against its reference). Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector.
+The windows are in `tester/windows.toml`, written by `tester/derive.py` (`make windows`) from `signoff sim` runs of commit 242f8b9 on 2026-12-25, extracted, with the rail clamp in three rows of 16 um fingers: the detector, sparam and replica benches at the four locked corners, the three project crossings and the three crossings of `design/crossings.toml`, and the detector and replica benches over 20 seeds at tt drawn with `--seed 2027`, a draw apart from the one that tester_accepts judges in CI. The tone-off bounds (0.168 to 0.446 V) and the gain bound (16.52 dB) come from the same runs. The detector bench reads its step within 0.4 % of a reltol 1e-6 reference at tt and ss_hot (Design notes, Detector step against its reference). Rerun `make calibrate` and then `make windows` after any change to the amplifier or the detector.
 
-The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over CI's own 20 seeds at tt, which did not make the windows. The replica bench runs the tester's imon check alone and prints imon_pass (row replica_imon, 20 seeds at tt). The replica planted at 1:50 (the divider typed as 15 units) reads 70.4 to 82.6 uA over the 20 seeds at tt on the replica bench (CI run of 30ad479, extracted) and fails both replica_error and replica_imon. A replica at half its ratio reads about 19 uA, outside the window, which derive.py checks for both half and twice the ratio.
+The detector bench runs this procedure on its simulated readings at every corner and prints tester_pass, and the row tester_accepts holds it over CI's own 20 seeds at tt, which did not make the windows. The replica bench runs the tester's imon check alone and prints imon_pass (row replica_imon, 20 seeds at tt). The replica planted at 1:50 (the divider typed as 15 units) reads 71.3 to 80.7 uA over the 20 seeds at tt on the replica bench (CI run of 5f4d846, extracted) and fails both replica_error and replica_imon. A replica at half its ratio reads about 19 uA, outside the window, which derive.py checks for both half and twice the ratio.
 
-Before the temperature correction, the calibrated reading lies within 0.03 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.14 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of 30ad479, extracted). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --reuse` after `make windows`).
+Before the temperature correction, the calibrated reading lies within 0.03 dB of S21 at 2.45 GHz over 20 seeds at tt and within 1.13 dB at every corner and crossing (worst at ff_cold_passive_high), against the specification's 2.5 dB (rows detector_gain, detector_gain_corners and detector_gain_crossings, CI run of 5f4d846, extracted). The plot shows each corner's reading before and after the correction, from the runs that made the windows (`python3 design/plots.py --runs build/windows/corners/spec` after `make windows`).
 
 ![Detector reading against S21](detector_reading.png)
 
 ### Limits of the test
 
-A single reading at 2.45 GHz cannot see the shape of the band. The threshold guards a part whose band slopes as the corners and crossings do (0.53 dB at most). A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times as much, and with the windows of a74421d it passes, because the threshold is 8.937 dB. Its pytest stays in as a listed miss (tester_band_edge in `signoff/pending`). Catching such a part needs a second tone near a band edge, which the two-reading procedure does not have.
+A single reading at 2.45 GHz cannot see the shape of the band. The threshold guards a part whose band slopes as the corners and crossings do (0.52 dB at most). A part that reads 9.0 dB at 2.45 GHz but falls to 7.5 dB at a band edge slopes three times as much, and with the windows of 242f8b9 it passes, because the threshold is 8.918 dB. Its pytest stays in as a listed miss (tester_band_edge in `signoff/pending`). Catching such a part needs a second tone near a band edge, which the two-reading procedure does not have.
 
 ## Model for system simulation
 
 `make model` builds a model of the amplifier at every corner and writes, under `build/model/`, a Touchstone file with noise parameters for each corner (`saddlenoise_CORNER.s2p`, 0.1 to 10 GHz in 10 MHz steps) and a table of the records too long for CI (`records.md`). At each corner the model simulates its blocks with the drawn ones extracted: the pad, clamp and pad wiring as a one-port, the core with its bias, Ls and the down-bonds as a noisy two-port from `sp`, and the tank, tap and detector as a two-port from `sp`. It adds Lg from its equation and takes a third-order coefficient from a two-tone transient of the schematic core, loaded by the schematic tank. CI runs the same model as the command bench model at every corner. It holds the model's S21 at 2.45 GHz within 1 dB of the whole circuit extracted (row model_agreement) and at 8 dB or more (row model_s21), its greatest S11 in band and its NF at 2.45 GHz within 0.5 dB of the whole circuit (rows model_s11_agreement and model_nf_agreement), and its S21 within 1 dB again at tt with Lg 5 % either way (row model_agreement_lg).
 
-In `make model` on 2026-12-25, on the circuit of commit 30ad479, with the drawn blocks extracted:
+In `make model` on 2026-12-25, on the circuit of commit 5f4d846, with the drawn blocks extracted:
 
 | Corner | Model S21 at 2.45 GHz | Whole circuit | Model NF | Model S11, greatest in band | Model IIP3 at 2.45 GHz | IM3 slope | Input P1dB |
 |---|---|---|---|---|---|---|---|
-| tt | 13.10 dB | 13.09 dB | 1.98 dB | -11.5 dB | +5.8 dBm | 3.10 | -3.8 dBm |
-| ss_hot | 11.53 dB | 11.51 dB | 2.99 dB | -11.4 dB | +4.5 dBm | 3.18 | -5.1 dBm |
-| ss_cold | 12.63 dB | 12.62 dB | 1.69 dB | -12.1 dB | +4.2 dBm | 3.12 | -5.4 dBm |
-| ff_cold | 13.27 dB | 13.26 dB | 1.13 dB | -9.6 dB | +7.4 dBm | 2.90 | -2.2 dBm |
-| ff_cold_passive_high | 13.31 dB | 13.28 dB | 1.26 dB | -13.1 dB | +5.4 dBm | 3.06 | -4.2 dBm |
-| ss_hot_passive_low | 12.09 dB | 12.09 dB | 2.69 dB | -9.8 dB | +4.1 dBm | 3.10 | -5.5 dBm |
-| ff_hot_passive_low | 12.53 dB | 12.52 dB | 2.14 dB | -10.3 dB | +5.2 dBm | 2.91 | -4.5 dBm |
+| tt | 12.94 dB | 12.92 dB | 2.09 dB | -11.2 dB | +6.1 dBm | 3.11 | -3.6 dBm |
+| ss_hot | 11.33 dB | 11.31 dB | 3.17 dB | -10.8 dB | +4.8 dBm | 3.19 | -4.8 dBm |
+| ss_cold | 12.46 dB | 12.44 dB | 1.79 dB | -11.5 dB | +4.5 dBm | 3.15 | -5.1 dBm |
+| ff_cold | 13.13 dB | 13.12 dB | 1.18 dB | -9.6 dB | +7.7 dBm | 2.91 | -1.9 dBm |
+| ff_cold_passive_high | 13.15 dB | 13.12 dB | 1.34 dB | -13.0 dB | +5.6 dBm | 3.06 | -4.0 dBm |
+| ss_hot_passive_low | 11.92 dB | 11.92 dB | 2.82 dB | -9.5 dB | +4.3 dBm | 3.06 | -5.4 dBm |
+| ff_hot_passive_low | 12.37 dB | 12.37 dB | 2.25 dB | -10.2 dB | +5.5 dBm | 2.95 | -4.1 dBm |
 
-`build/model/records.md` gives IIP3 and P1dB with tone pairs centred at 2.41, 2.45 and 2.47 GHz. The model's NF leaves out the kit's 1/f noise. Its IIP3 comes from the schematic core driven at rfin, which leaves out the pad, so it reads 1.4 dB above the whole circuit's two-tone bench at tt (+5.8 dBm against +4.4 dBm in the CI run of 30ad479). Its P1dB is the cubic term's, 9.6 dB under IIP3, and holds only where that term compresses, as it does at every corner here.
+`build/model/records.md` gives IIP3 and P1dB with tone pairs centred at 2.41, 2.45 and 2.47 GHz. The model's NF leaves out the kit's 1/f noise. Its IIP3 comes from the schematic core driven at rfin, which leaves out the pad, so it reads 1.6 dB above the whole circuit's two-tone bench at tt (+6.1 dBm against +4.4 dBm in the CI run of 5f4d846). Its P1dB is the cubic term's, 9.6 dB under IIP3, and holds only where that term compresses, as it does at every corner here.
 
 ## ESD protection
 
@@ -211,20 +213,20 @@ A zap at rfin takes one of four paths, depending on its polarity and on which ra
 | positive | vdd, vss open | pfet junction to vdd | 1.25 A |
 | negative | vdd, vss open | the rail clamp from vdd to vss, then the nfet junction | 1.24 A |
 
-The hbm bench zaps the unpowered macro through the JS-001 network (100 pF charged to the zap voltage, 1.5 kohm, 5 uH for a 7 ns rise), with the drawn blocks extracted, and runs to 1 us. Its rows hold M1's greatest gate-to-source and gate-to-drain voltage within 5 V at plus and minus 2 kV against vss and vdd, at tt and ss_hot (hbm_gate_source and hbm_gate_drain). The table gives `make hbm` on 2026-12-25, on the circuit of commit 8dd581b. Each figure is the greatest over the four paths, and the path is named where one path sets it.
+The hbm bench zaps the unpowered macro through the JS-001 network (100 pF charged to the zap voltage, 1.5 kohm, 5 uH for a 7 ns rise), with the drawn blocks extracted, and runs to 1 us. Its rows hold M1's greatest gate-to-source and gate-to-drain voltage within 5 V at plus and minus 2 kV against vss and vdd, at tt and ss_hot (hbm_gate_source and hbm_gate_drain). The table gives `make hbm` on 2026-12-25, on the circuit of commit 5f4d846. Each figure is the greatest over the four paths, and the positive zap against vss sets, or ties for, every one of them.
 
 | Zap | Corner | M1 gate to source | M1 gate to drain | Pad against the return | vdd to vss |
 |---|---|---|---|---|---|
-| 0.5 kV | tt | 2.41 V (positive, vss) | 2.41 V (positive, vss) | 2.86 V (positive, vss) | 1.63 V |
-| 1 kV | tt | 2.46 V (positive, vss) | 2.45 V (positive, vss) | 3.80 V (positive, vss) | 1.73 V |
-| 2 kV | tt | 3.04 V (positive, vss) | 3.03 V (positive, vss) | 5.64 V (positive, vss) | 1.84 V |
-| 0.5 kV | ss_hot | 2.36 V (positive, vss) | 2.36 V (positive, vss) | 2.86 V (positive, vss) | 1.59 V |
-| 1 kV | ss_hot | 2.42 V (positive, vss) | 2.42 V (positive, vss) | 3.86 V (positive, vss) | 1.70 V |
-| 2 kV | ss_hot | 2.98 V (positive, vss) | 2.97 V (positive, vss) | 5.77 V (positive, vss) | 2.41 V |
+| 0.5 kV | tt | 2.41 V | 2.41 V | 2.86 V | 1.63 V |
+| 1 kV | tt | 2.45 V | 2.45 V | 3.80 V | 1.73 V |
+| 2 kV | tt | 3.03 V | 3.03 V | 5.64 V | 1.83 V |
+| 0.5 kV | ss_hot | 2.36 V | 2.36 V | 2.86 V | 1.59 V |
+| 1 kV | ss_hot | 2.42 V | 2.42 V | 3.86 V | 1.70 V |
+| 2 kV | ss_hot | 2.97 V | 2.97 V | 5.77 V | 2.40 V |
 
-The positive zap against vss is the hardest path, because its current crosses both the pfet junction and the rail clamp. There the gate follows vdd plus the gate diode's drop. On the other three paths M1's gate stays within 1.3 V. At ss_hot the rail's 2.41 V comes late in the zap (a run to 300 ns read 1.98 V), after the trigger has charged and the clamp lets go while a few mA still flow. That rise is slow, so the gate does not follow it.
+The positive zap against vss is the hardest path, because its current crosses both the pfet junction and the rail clamp. There the gate follows vdd plus the gate diode's drop. On the other three paths M1's gate stays within 1.3 V. At ss_hot the rail's 2.40 V comes late in the zap (an earlier run on the clamp's first drawing, stopped at 300 ns, read 1.98 V), after the trigger has charged and the clamp lets go while a few mA still flow. That rise is slow, so the gate does not follow it.
 
-The figures support an estimate of 2 kV HBM at rfin, with M1's gate held to 3.04 V against the 5 V at which its 4.1 nm oxide is at risk. This is an estimate from the kit's models and not a rating. The kit's junction and MOS models are not calibrated at amperes, they have no breakdown, snapback or failure current, and their body resistors are fixed per instance. The bench therefore runs on the extracted blocks, where every finger is its own device, and it cannot show whether a junction survives 1.24 A (7 mA per um of the dual clamp's junction width). Rate the pad on silicon before you claim a level.
+The figures support an estimate of 2 kV HBM at rfin, with M1's gate held to 3.03 V against the 5 V at which its 4.1 nm oxide is at risk. This is an estimate from the kit's models and not a rating. The kit's junction and MOS models are not calibrated at amperes, they have no breakdown, snapback or failure current, and their body resistors are fixed per instance. The bench therefore runs on the extracted blocks, where every finger is its own device, and it cannot show whether a junction survives 1.24 A (7 mA per um of the dual clamp's junction width). Rate the pad on silicon before you claim a level.
 
 The macro protects its own rfin path only. The chip must provide the rest.
 
@@ -232,4 +234,4 @@ The macro protects its own rfin path only. The chip must provide the rest.
 - Protection on iref, test_en, det_out and imon wherever they reach a pad, for example on a tester's probe pad for det_out and imon. The macro gives these pins none.
 - A CDM check of the assembled chip, which no bench here runs.
 
-In normal use the rail clamp is off. Its trigger's time constant is 0.52 us at tt and 0.39 to 0.66 us over the locked corners and project crossings, and its gate stays at or under 0.22 V during a supply ramp over 7 us, ten of the slowest time constants. The block leaks 6.7 nA at ff, 1.89 V and 85 C, and 0.3 to 8.6 nA at the other corners. These figures are from `signoff sim` of the block's rail_clamp_leakage bench at each corner, extracted, on 2026-12-25. A supply that ramps much faster than the trigger would turn the clamp on for about one time constant and draw a large current from the rail while it lasts, which no bench here runs. Ramp vdd over 7 us or more.
+In normal use the rail clamp is off. Its trigger's time constant is 0.52 us at tt and 0.39 to 0.66 us over the locked corners and project crossings, and its gate stays at or under 0.22 V during a supply ramp over 7 us, ten of the slowest time constants. The block leaks 6.5 nA at ff, 1.89 V and 85 C, and 0.1 to 8.6 nA at the other corners. These figures are from `signoff sim` of the block's rail_clamp_leakage bench at each corner, extracted, on 2026-12-25. A supply that ramps much faster than the trigger would turn the clamp on for about one time constant and draw a large current from the rail while it lasts, which no bench here runs. Ramp vdd over 7 us or more.

@@ -210,7 +210,7 @@ The error is the solver's, not the step's: at reltol 1e-4 a smaller step reads f
 
 The rail clamp (`signoff run signoff/rail_clamp.toml`, extracted) met these on its way to its rows.
 
-- The inverter's pull-up at L 0.15 leaked 28 nA/um at ff, 1.89 V and 85 C, 2.3 uA in all against the leakage row's 1 uA. At L 0.25 the block leaks 6.7 nA there.
+- The inverter's pull-up at L 0.15 leaked 28 nA/um at ff, 1.89 V and 85 C, 2.3 uA in all against the leakage row's 1 uA. At L 0.25 the block leaks 6.5 nA there.
 - The kit's pfet bins end at 100 um of total width, so a single 160 um pull-up had no model. It is two instances of 80 um.
 - With 5 um fingers the clamp's nfet failed the model's parameter check (a negative Pclm) at ss and 85 C. The fingers were then 16 um in three rows of 50, 175 extracted devices, and they are now 48 um in one row of 50, 75 devices, so that every bench carries fewer of them (see CI time with the ESD network).
 - Guard rings 0.26 um apart at an 18.0 um row pitch broke the 0.27 um rule, the trigger's via stack sat inside the MIM's spacing, and via2 arrays overlapped where the bands met the columns. The rows are 18.1 um apart, the stack sits 1.5 um clear of the MIM, and the band vias stop short of the columns.
@@ -238,3 +238,9 @@ With the pad shield (4.3 fF more at the pad), the gate diodes (7.3 fF at the gat
 ## HBM runs of 300 ns missed the rail's late rise
 
 A placeholder clamp whose trigger charged in about 50 ns, used while the HBM bench was written, let go while the network still drove 0.7 A. In a 2 kV zap against vss vdd rose to 8.1 V and M1's gate to 4.3 V (tt, schematic clamp, no gate diodes). The drawn clamp's 0.52 us trigger holds vdd at 1.84 V through the peak. Its trigger still charges before the network has fully discharged, and from about 0.4 us the clamp lets go while a few mA still flow, so the rail rises again. A run to 1 us read the rail at 2.89 V at tt in a first trial and reads 2.41 V at ss_hot as built, where a run to 300 ns read 1.98 V. The bench now runs to 1 us. The late rise is slow, so M1's gate stays near 0.4 V through it.
+
+## CI time with the ESD network
+
+The first CI run with the ESD network in place (commit 1f7af78, clean clone) took 34 min 53 s on 8 cores and 229 CPU-minutes, against 22 to 28 minutes and 160 to 195 CPU-minutes for the three runs before it. Its rail clamp was three rows of 50 fingers of 16 um, 175 extracted devices, about 15 % of the macro's, and yet its whole-circuit simulations took 194 CPU-minutes without the faults, the detector bench 4.3 minutes a run and the function bench 5.1. Timed on an otherwise idle machine, four runs at a time, one detector run at tt took 147 s on the circuit before the ESD network, 153 s with the gate diodes, the shield and the 267 fF Cex, and 180 to 185 s with the rail clamp as well, already in the 48 um fingers of the next paragraph. A 120 ns run of that deck straight from ngspice, with and without the clamp, counted the same 12021 time points and about the same Newton iterations (34928 against 34625), so the clamp added no steps, and where the rest of the cost lies was not found.
+
+The clamp is now one row of 50 fingers of 48 um, 75 devices, which the kit's bin for fingers of 7 to 1010 um serves, and it still holds 1.95 to 2.08 V at 1.33 A. The CI run of 5f4d846 then took 24 min 43 s and 151 CPU-minutes, 127 of them in the whole circuit's simulations, with the detector bench at 2.7 minutes a run and the function bench at 3.3. Part of that fall is the run-to-run spread of this machine, which has reached 22 % for the same work. The function bench's supply ramp now lasts 7 us with a 4 ns step ceiling, and at tt it took 197 s against 187 s before.
