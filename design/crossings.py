@@ -52,23 +52,28 @@ def limits():
 
 
 def run(bench):
-    """Run one bench at every corner of the configuration on nominal devices and return its values by row and corner."""
-    command = ["signoff", "sim", CONFIGURATION, bench, "--samples", "0"]
+    """Run one bench at every crossing on nominal devices and return its values by row and corner."""
+    # Name the crossings, because a row held to fewer corners would otherwise run only at those
+    command = ["signoff", "sim", CONFIGURATION, bench, "--samples", "0", "--corner", ",".join(CORNERS)]
     say(f"crossings: {' '.join(command)}")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # Gather each row's values by crossing, one a setting where a row sweeps a parameter (lg=5.795n)
     values = {}
     table = RUNS / f"crossings.sim.{bench}" / "spec" / "values.csv"
     if table.is_file():
         with open(table, newline="") as handle:
             for row in csv.DictReader(handle):
-                values[row["row"], row["where"]] = (row["value"], row["netlist"])
+                corner = row["where"].split()[0]
+                values.setdefault((row["row"], corner), []).append((row["value"], row["netlist"]))
     # Keep the figures each corner printed, and a run that gave no value as a failure, never as a silent gap
     printed = {}
     for line in done.stdout.splitlines():
         head, _, figures = line.partition(": ")
         words = head.split()
-        if len(words) == 2 and words[0] == bench and words[1] in CORNERS and "=" in figures:
-            printed[words[1]] = figures
+        if len(words) >= 2 and words[0] == bench and words[1] in CORNERS and "=" in figures \
+                and all("=" in word for word in words[2:]):
+            settings = " ".join(words[2:])
+            printed.setdefault(words[1], []).append(f"{settings}: {figures}" if settings else figures)
     failures = [line for line in done.stdout.splitlines() if "not measured" in line or "Error" in line]
     failures += [f"{corner} printed no figures" for corner in CORNERS if corner not in printed]
     return values, printed, failures
@@ -81,10 +86,11 @@ def write(results, bounds, started):
         "",
         "These are the figures of each block's shortest bench at the crossings of the specification's supply, "
         "temperature, transistor and passive ranges that the locked corners leave out, on nominal devices. "
-        f"They come from `signoff sim {CONFIGURATION} BENCH --samples 0`, one run a bench over every corner, "
-        f"written by design/crossings.py (`make crossings`), started {started} UTC. The four drawn blocks "
+        f"They come from `signoff sim {CONFIGURATION} BENCH --samples 0 --corner CROSSINGS`, one run a bench "
+        f"over the six crossings, written by design/crossings.py (`make crossings`), started {started} UTC. The drawn blocks "
         "are extracted, and tank_match, current_replica and the inductors stay schematics, which is why signoff's "
-        "Netlist column reads schematic. A row that runs at fewer corners has no value at the others. "
+        "Netlist column reads schematic. A row that runs at fewer corners has no value at the others, and a row "
+        "that sweeps a parameter (Lg, or the zap and its return) shows the range over its settings. "
         "Mismatch is not run here; the rows that hold seeds at a crossing run in CI. A figure outside its limit "
         "is marked missed.",
         "",
@@ -94,7 +100,7 @@ def write(results, bounds, started):
     lines += [f"| {name} | {text} |" for name, text in CORNERS.items()]
     for bench, (values, printed, failures) in results.items():
         lines += ["", f"## {bench} bench ({BENCHES[bench]})", "", "| Crossing | Figures printed |", "|---|---|"]
-        lines += [f"| {corner} | {printed.get(corner, 'none')} |" for corner in CORNERS]
+        lines += [f"| {corner} | {'; '.join(printed.get(corner, ['none']))} |" for corner in CORNERS]
         lines += ["", "| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |",
                   "|---|---|" + "---|" * len(CORNERS) + "---|"]
         names = sorted({name for name, _ in values}, key=list(bounds).index)
@@ -105,10 +111,11 @@ def write(results, bounds, started):
                 if (name, corner) not in values:
                     cells.append("no value")
                     continue
-                value, netlist = values[name, corner]
-                number = float(value)
-                missed = (low is not None and number < low) or (high is not None and number > high)
-                cells.append(f"{number:.4g}" + (" missed" if missed else ""))
+                numbers = [float(value) for value, _ in values[name, corner]]
+                netlist = values[name, corner][0][1]
+                missed = any((low is not None and number < low) or (high is not None and number > high) for number in numbers)
+                shown = f"{min(numbers):.4g}" if len(numbers) == 1 else f"{min(numbers):.4g} to {max(numbers):.4g}"
+                cells.append(shown + (" missed" if missed else ""))
             lines.append(f"| {name} | {text} {unit} | " + " | ".join(cells) + f" | {netlist} |")
         lines += [f"\nThe run reported: {failure}" for failure in failures]
     OUTPUT.write_text("\n".join(lines).rstrip() + "\n")

@@ -92,7 +92,7 @@ The sums of 1f7af78 and 5f4d846 leave out the faults' reruns, which ran beside t
 
 You need a machine with ngspice 45, Magic 8.3, the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11, GNU make, and the project's sign-off tool `signoff`, which runs KLayout and Netgen for DRC and LVS. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the typical benches and print their figures. On a fresh clone with an empty home this builds the layout first and runs one bench after another on one core each:
+Run the typical benches and print their figures. On a fresh clone with an empty home this builds the layout first and runs the ten benches one after another. It took 13 minutes on commit cc8369e on 2026-12-25, with `make crossings` running beside it:
 
 ```
 make install typical

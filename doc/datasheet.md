@@ -224,7 +224,7 @@ The hbm bench zaps the unpowered macro through the JS-001 network (100 pF charge
 | 1 kV | ss_hot | 2.42 V | 2.42 V | 3.86 V | 1.70 V |
 | 2 kV | ss_hot | 2.97 V | 2.97 V | 5.77 V | 2.40 V |
 
-The positive zap against vss is the hardest path, because its current crosses both the pfet junction and the rail clamp. There the gate follows vdd plus the gate diode's drop. On the other three paths M1's gate stays within 1.3 V. At ss_hot the rail's 2.40 V comes late in the zap (an earlier run on the clamp's first drawing, stopped at 300 ns, read 1.98 V), after the trigger has charged and the clamp lets go while a few mA still flow. That rise is slow, so the gate does not follow it.
+The positive zap against vss is the hardest path, because its current crosses both the pfet junction and the rail clamp. There the gate follows vdd plus the gate diode's drop. On the other three paths M1's gate stays within 1.3 V. At the six crossings of `doc/crossings.md` (`make crossings` on 2026-12-25) it stays within 3.22 V (ss_cold_high_supply), and the rail reaches 4.06 V at ss_hot_passive_low, where the trigger is shortest. At ss_hot the rail's 2.40 V comes late in the zap (an earlier run on the clamp's first drawing, stopped at 300 ns, read 1.98 V), after the trigger has charged and the clamp lets go while a few mA still flow. That rise is slow, so the gate does not follow it.
 
 The figures support an estimate of 2 kV HBM at rfin, with M1's gate held to 3.03 V against the 5 V at which its 4.1 nm oxide is at risk. This is an estimate from the kit's models and not a rating. The kit's junction and MOS models are not calibrated at amperes, they have no breakdown, snapback or failure current, and their body resistors are fixed per instance. The bench therefore runs on the extracted blocks, where every finger is its own device, and it cannot show whether a junction survives 1.24 A (7 mA per um of the dual clamp's junction width). Rate the pad on silicon before you claim a level.
 
