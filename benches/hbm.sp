@@ -36,7 +36,7 @@ set num_threads=1
 * start every node of the unpowered macro at zero and the network at its charge
 * Run to 1 us, about seven of the network's 150 ns time constants, because the rail rises again
 * once the trigger has charged and the clamp lets go while the network still drives a few mA.
-* A 0.5 ns step ceiling gave the same figures to four digits and took half as long again.
+* A 0.5 ns step ceiling gave the same figures to four digits and took about a fifth longer.
 echo "hbm: transient to 1 us"
 tran 0.1n 1u 0 2n uic
 

@@ -26,7 +26,7 @@ The pictures are drawn from the GDS by design/layout_pictures.py (`make pictures
 
 ## Results
 
-Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 5f4d846 (2026-12-25), unless a row names another run. The whole-circuit rows run on the five drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
+Every figure below comes from `signoff run` in the CI run of `.ci/run` on a clean clone of commit 5f4d846 (2026-12-25), unless a row names another run. The CI run of 7ef4bad, which changed only documents, the pending list and the crossings generator after 5f4d846, gave the same figures to every printed digit and ended SIGNOFF OPEN with all five faults caught. The whole-circuit rows run on the five drawn blocks extracted together, with tank_match, current_replica and the lumped inductors as schematics, so signoff labels them schematic. The corners are the locked tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), and the project's crossings ff_cold_passive_high (ff, 1.89 V, -40 C, res and cap high), ss_hot_passive_low (ss, 1.71 V, 85 C, res and cap low) and ff_hot_passive_low (ff, 1.71 V, 85 C, res and cap low).
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -75,18 +75,18 @@ The last line of `signoff run signoff/saddlenoise.toml` is SIGNOFF OPEN, and it 
 
 ### CI run time
 
-These CI runs on clean clones took these times on a machine with 8 cores, with patience 1 and one ngspice thread a run. The run of 1f7af78 drew the rail clamp in three rows of 16 um fingers (175 extracted devices), and the run of 5f4d846 in one row of 48 um fingers (75 devices), with the rest of the circuit the same. The run of 16cc8ef is the last one before the ESD network. These are records of runs, not timed tests.
+These CI runs on clean clones took these times on a machine with 8 cores, with patience 1 and one ngspice thread a run. The run of 1f7af78 drew the rail clamp in three rows of 16 um fingers (175 extracted devices), and the runs of 5f4d846 and 7ef4bad in one row of 48 um fingers (75 devices), with the rest of the circuit the same. The run of 16cc8ef is the last one before the ESD network. These are records of runs, not timed tests.
 
-| Measure | Run of 16cc8ef | Run of 1f7af78 | Run of 5f4d846 |
-|---|---|---|---|
-| Wall time of `.ci/run`, installs included | 28 min 18 s | 34 min 53 s | 24 min 43 s |
-| CPU time of `.ci/run`, user and system, from /usr/bin/time | 195 CPU-minutes | 229 CPU-minutes | 151 CPU-minutes |
-| Sum over the whole circuit's simulations, from each run folder's first and last file times | 191 CPU-minutes | 194 CPU-minutes | 127 CPU-minutes |
-| The detector bench's 27 runs, the greatest share | 108 CPU-minutes | 117 CPU-minutes | 73 CPU-minutes |
-| The function bench's 7 runs | | 36 CPU-minutes | 23 CPU-minutes |
-| One extracted detector run at tt | 3.8 minutes | 3.5 minutes | 2.7 minutes |
+| Measure | Run of 16cc8ef | Run of 1f7af78 | Run of 5f4d846 | Run of 7ef4bad |
+|---|---|---|---|---|
+| Wall time of `.ci/run`, installs included | 28 min 18 s | 34 min 53 s | 24 min 43 s | 25 min 11 s |
+| CPU time of `.ci/run`, user and system, from /usr/bin/time | 195 CPU-minutes | 229 CPU-minutes | 151 CPU-minutes | 154 CPU-minutes |
+| Sum over the whole circuit's simulations, from each run folder's first and last file times | 191 CPU-minutes | 194 CPU-minutes | 127 CPU-minutes | 130 CPU-minutes |
+| The detector bench's 27 runs, the greatest share | 108 CPU-minutes | 117 CPU-minutes | 73 CPU-minutes | 73 CPU-minutes |
+| The function bench's 7 runs | | 36 CPU-minutes | 23 CPU-minutes | 23 CPU-minutes |
+| One extracted detector run at tt | 3.8 minutes | 3.5 minutes | 2.7 minutes | 2.9 minutes |
 
-The sums of 1f7af78 and 5f4d846 leave out the faults' reruns, which ran beside the rows, and the run of 16cc8ef counted them. The same work took up to 22 % more time from one run to the next on this machine before, so one run is no benchmark. Timed four at a time on an otherwise idle machine on 2026-12-25, one extracted detector run at tt took 147 s before the ESD network (the circuit of 1f3abb7), 153 s with the gate diodes, the shield and the 267 fF Cex but no rail clamp, and 180 s with the rail clamp in 48 um fingers, and one function run took 187 s before and 197 s after, its 7 us ramp included. The run of 5f4d846 sits 1 CPU-minute over the aim of about 150, so `ci_time` stands in `signoff/pending`. On a machine with 2 cores it would take about 76 minutes by this arithmetic, inside the 120 minutes in which a CI run must finish.
+The sums of 1f7af78, 5f4d846 and 7ef4bad leave out the faults' reruns, which ran beside the rows, and the run of 16cc8ef counted them. The same work took up to 22 % more time from one run to the next on this machine before, so one run is no benchmark. Timed four at a time on an otherwise idle machine on 2026-12-25, one extracted detector run at tt took 147 s before the ESD network (the circuit of 1f3abb7), 153 s with the gate diodes, the shield and the 267 fF Cex but no rail clamp, and 180 s with the rail clamp in 48 um fingers, and one function run took 187 s before and 197 s after, its 7 us ramp included. The runs of 5f4d846 and 7ef4bad sit 1 and 4 CPU-minutes over the aim of about 150, so `ci_time` stands in `signoff/pending`. On a machine with 2 cores they would take about 77 minutes by this arithmetic, inside the 120 minutes in which a CI run must finish.
 
 ## Use
 

@@ -243,4 +243,4 @@ A placeholder clamp whose trigger charged in about 50 ns, used while the HBM ben
 
 The first CI run with the ESD network in place (commit 1f7af78, clean clone) took 34 min 53 s on 8 cores and 229 CPU-minutes, against 22 to 28 minutes and 160 to 195 CPU-minutes for the three runs before it. Its rail clamp was three rows of 50 fingers of 16 um, 175 extracted devices, about 15 % of the macro's, and yet its whole-circuit simulations took 194 CPU-minutes without the faults, the detector bench 4.3 minutes a run and the function bench 5.1. Timed on an otherwise idle machine, four runs at a time, one detector run at tt took 147 s on the circuit before the ESD network, 153 s with the gate diodes, the shield and the 267 fF Cex, and 180 to 185 s with the rail clamp as well, already in the 48 um fingers of the next paragraph. A 120 ns run of that deck straight from ngspice, with and without the clamp, counted the same 12021 time points and about the same Newton iterations (34928 against 34625), so the clamp added no steps, and where the rest of the cost lies was not found.
 
-The clamp is now one row of 50 fingers of 48 um, 75 devices, which the kit's bin for fingers of 7 to 1010 um serves, and it still holds 1.95 to 2.08 V at 1.33 A. The CI run of 5f4d846 then took 24 min 43 s and 151 CPU-minutes, 127 of them in the whole circuit's simulations, with the detector bench at 2.7 minutes a run and the function bench at 3.3. Part of that fall is the run-to-run spread of this machine, which has reached 22 % for the same work. The function bench's supply ramp now lasts 7 us with a 4 ns step ceiling, and at tt it took 197 s against 187 s before.
+The clamp is now one row of 50 fingers of 48 um, 75 devices, which the kit's bin for fingers of 7 to 1010 um serves, and it still holds 1.95 to 2.08 V at 1.33 A. The CI run of 5f4d846 then took 24 min 43 s and 151 CPU-minutes, 127 of them in the whole circuit's simulations, with the detector bench at 2.7 minutes a run and the function bench at 3.3, and the run of 7ef4bad took 25 min 11 s and 154 CPU-minutes. Part of that fall is the run-to-run spread of this machine, which has reached 22 % for the same work. The function bench's supply ramp now lasts 7 us with a 4 ns step ceiling, and at tt it took 197 s against 187 s before.
