@@ -25,7 +25,7 @@ Xcap trigger vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * inverter pull-up, 160 um at L 0.25, two instances because the pfet's bins end at 100 um
 * It keeps the clamp's gate within 0.12 V of vdd through the zap's 4 ns rise at ss and 85 C.
-* L 0.25 cuts its leakage at ff and 85 C from 4.5 uA at L 0.15 to well under 1 nA.
+* L 0.25 cuts the block's leakage at ff, 1.89 V and 85 C from 5.5 uA at L 0.15 to 6.5 nA.
 * Drawn as one row of 8 fingers of 20 um, 0.29 um strips, the drain on the 4 inner odd ones.
 Xup1 clamp_gate trigger vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=80 nf=4
 + ad=11.6 as=14.5 pd=81.16 ps=101.45

@@ -9,7 +9,7 @@ A cascode, inductively degenerated common-source stage sits behind the pad. An o
 | Block | What it holds | Sizes and reason |
 |---|---|---|
 | esd_clamp | 60 um pad on met5 over a patterned poly ground shield, gate-off nfet to vss, gate-off pfet to vdd | 34 fingers of 5 um each, 261 to 305 fF with the pad at 2.45 GHz over the corners, extracted (`signoff run signoff/esd_clamp.toml`) |
-| rail_clamp | RC-triggered nfet_01v8 clamp from vdd to vss, inverter, res_high_po and MIM trigger | clamp 2400 um in one row of 50 fingers of 48 um, trigger 287 kohm and 1.82 pF (0.52 us at tt, 0.39 to 0.66 us over the corners), 1.95 to 2.08 V at 1.33 A at tt, ss_hot and ff_cold, extracted (`signoff run signoff/rail_clamp.toml`) |
+| rail_clamp | RC-triggered nfet_01v8 clamp from vdd to vss, inverter, res_high_po and MIM trigger | clamp 2400 um in one row of 50 fingers of 48 um, trigger 287 kohm and 1.82 pF (0.52 us at tt, 0.40 to 0.66 us over the corners), 1.95 to 2.08 V at 1.33 A at tt, ss_hot and ff_cold, extracted (`signoff run signoff/rail_clamp.toml`) |
 | lna_core | Cdc, Cex, M1, cascode M2, gate diodes | Cdc 2.9 pF, Cex 267 fF (chosen on the extracted circuit by `make match`), M1 and M2 150 um as 200 fingers of 0.75 um at L 0.15, in common-centroid rows, gate-off nfet (4 um) and pfet (7 um) diodes from M1's gate to vss and vdd, 7.3 fF at tt |
 | bias_mirror | diode at half of M1 under its own cascode, Rb, cascode-gate divider, decoupling | 1.9 mA reference, Rb 15 kohm, degeneration 7.9 ohm in 15 high-resistance poly strips |
 | tank_match | Ld to vdd, tap C1 and C2 with 1 ohm under C2 | Ld 7.29 nH at Q 10, centring S21 on 2.442 GHz at tt, C1 0.55 pF, C2 1.4 pF |
@@ -234,4 +234,4 @@ The macro protects its own rfin path only. The chip must provide the rest.
 - Protection on iref, test_en, det_out and imon wherever they reach a pad, for example on a tester's probe pad for det_out and imon. The macro gives these pins none.
 - A CDM check of the assembled chip, which no bench here runs.
 
-In normal use the rail clamp is off. Its trigger's time constant is 0.52 us at tt and 0.39 to 0.66 us over the locked corners and project crossings, and its gate stays at or under 0.22 V during a supply ramp over 7 us, ten of the slowest time constants. The block leaks 6.5 nA at ff, 1.89 V and 85 C, and 0.1 to 8.6 nA at the other corners. These figures are from `signoff sim` of the block's rail_clamp_leakage bench at each corner, extracted, on 2026-12-25. A supply that ramps much faster than the trigger would turn the clamp on for about one time constant and draw a large current from the rail while it lasts, which no bench here runs. Ramp vdd over 7 us or more.
+In normal use the rail clamp is off. Its trigger's time constant is 0.52 us at tt and 0.40 to 0.66 us over the locked corners and project crossings, and its gate stays at or under 0.22 V during a supply ramp over 7 us, ten of the slowest time constants. The block leaks 6.5 nA at ff, 1.89 V and 85 C, and 0.1 to 8.6 nA at the other corners. These figures are from `signoff sim` of the block's rail_clamp_leakage bench at each corner, extracted, on 2026-12-25. A supply that ramps much faster than the trigger would turn the clamp on for about one time constant and draw a large current from the rail while it lasts, which no bench here runs. Ramp vdd over 7 us or more.

@@ -210,7 +210,7 @@ The error is the solver's, not the step's: at reltol 1e-4 a smaller step reads f
 
 The rail clamp (`signoff run signoff/rail_clamp.toml`, extracted) met these on its way to its rows.
 
-- The inverter's pull-up at L 0.15 leaked 28 nA/um at ff, 1.89 V and 85 C, 2.3 uA in all against the leakage row's 1 uA. At L 0.25 the block leaks 6.5 nA there.
+- With the inverter's pull-up at L 0.15 the block leaked 5.5 uA at ff, 1.89 V and 85 C (leakage bench, schematic) against the leakage row's 1 uA. At L 0.25 it leaks 6.5 nA there, extracted.
 - The kit's pfet bins end at 100 um of total width, so a single 160 um pull-up had no model. It is two instances of 80 um.
 - With 5 um fingers the clamp's nfet failed the model's parameter check (a negative Pclm) at ss and 85 C. The fingers were then 16 um in three rows of 50, 175 extracted devices, and they are now 48 um in one row of 50, 75 devices, so that every bench carries fewer of them (see CI time with the ESD network).
 - Guard rings 0.26 um apart at an 18.0 um row pitch broke the 0.27 um rule, the trigger's via stack sat inside the MIM's spacing, and via2 arrays overlapped where the bands met the columns. The rows are 18.1 um apart, the stack sits 1.5 um clear of the MIM, and the band vias stop short of the columns.
