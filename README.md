@@ -168,7 +168,7 @@ These targets record runs too long for CI, outside it:
 | rfin | input | 0 V DC, blocked on the die by Cdc | RF input pad, Lg off chip |
 | rfout | output | DC blocked by C1 | into 50 ohm returned to die vss |
 | vdd | supply | 1.71 to 1.89 V | shared with the digital baseband through one bond wire |
-| vss | ground | 0 V | RF ground, down-bonded to the board |
+| vss | ground | 0 V | RF ground, down-bonded to the board with at most 0.2 nH and 0.05 ohm in all |
 | iref | input | 1.9 mA sourced into the pin, pin near 0.92 V | reference current from the chip's bias generator |
 | test_en | input | CMOS 1.8 V, high for test | enables the detector and the replica |
 | det_out | output | about 0.31 V, 1.68 mV step for a -30 dBm tone at tt | detector voltage for a DC meter |

@@ -34,7 +34,7 @@ Ls (2.725 nH) and Ld (7.05 nH, from vdd to the drain) are lumped inductor models
 | rfin | input | 0 V DC, blocked on the die by Cdc | RF input pad, Lg off chip |
 | rfout | output | DC blocked by C1 | into 50 ohm returned to die vss |
 | vdd | supply | 1.71 to 1.89 V | shared with the digital baseband through one bond wire |
-| vss | ground | 0 V | RF ground, down-bonded to the board |
+| vss | ground | 0 V | RF ground, down-bonded to the board with at most 0.2 nH and 0.05 ohm in all |
 | iref | input | 1.9 mA sourced into the pin, which sits at 0.85 to 1.00 V | reference current from the chip's bias generator |
 | test_en | input | CMOS 1.8 V, high for test | enables the detector and the replica |
 | det_out | output | about 0.31 V, held at vss with test_en low | detector voltage for a DC meter |
@@ -44,7 +44,7 @@ Ls (2.725 nH) and Ld (7.05 nH, from vdd to the drain) are lumped inductor models
 
 Lg is 6.1 nH in all, a 5.1 nH E24 SMT inductor with a Q of 75 or more on the board and the 1 nH bond wire to rfin. Use a 5 % part. With Lg 5 % under or over, S11 stays at or under -9.05 dB in band at every locked corner and project crossing (row s11_lg_tolerance, worst at ss_hot_passive_low with Lg 5 % high, CI run of 0ac7d77), against the specification's -8 dB. Return the 50 ohm source to board ground.
 
-Take rfout into the next stage's 50 ohm on the die, returned to die vss rather than to board ground, because a load returned through the down-bonds couples the output back to the input at several GHz. Down-bond vss with several bonds (the benches use 0.2 nH and 0.05 ohm). vdd comes through one bond wire shared with the digital baseband, whose own 100 pF decoupling the benches include.
+Take rfout into the next stage's 50 ohm on the die, returned to die vss rather than to board ground, because a load returned through the down-bonds couples the output back to the input at several GHz. Down-bond vss with at most 0.2 nH and 0.05 ohm in all, the package with which every row is judged. More ground inductance lowers Rollett K near 420 MHz, where the supply bond wire resonates with the on-die decoupling. vdd comes through one bond wire shared with the digital baseband, whose own 100 pF decoupling the benches include.
 
 The chip's bias generator must source 1.9 mA into iref. The pin is the bias diode's gate, at 0.92 V at tt and from 0.85 V (ff_hot_passive_low) to 1.00 V (ss_cold) over the corners (function bench, gate_v), so the generator needs at least 0.71 V of compliance from a 1.71 V rail. The core current is twice iref, so an error in iref moves the core current by the same share, inside the core_current window of 3.61 to 3.99 mA. The benches give iref an output resistance of 200 kohm.
 
@@ -82,7 +82,7 @@ The plot below comes from the sparam runs of `make windows` on commit 242f8b9 (`
 
 ![S-parameters and stability over the corners](sparam_corners.png)
 
-K has its least value near 420 MHz, where the supply bond wire resonates with the on-die decoupling. The 1 ohm under C2 keeps K above 1 up to 10 GHz, where C2 shorts rfout.
+K has its least value near 420 MHz, at the supply resonance given under Connecting the amplifier. The 1 ohm under C2 keeps K above 1 up to 10 GHz, where C2 shorts rfout.
 
 ### Digital noise on the shared supply
 
